@@ -1,0 +1,26 @@
+# cosyguard build and test
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD := build
+
+CELLS := $(basename $(notdir $(filter-out layout/build.tcl,$(wildcard layout/*.tcl))))
+GDS := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
+LIB := $(wildcard lib/*.tcl)
+
+.PHONY: all test clean
+all: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl $(LIB)
+	@mkdir -p $(BUILD)/log
+	CELL=$* OUT=$(abspath $(BUILD)) $(MAGIC) layout/build.tcl > $(BUILD)/log/$*.log 2>&1 </dev/null || { tail -20 $(BUILD)/log/$*.log; exit 1; }
+	@test -s $@ || { echo "no GDS for $*"; exit 1; }
+	@grep -q "^built $*" $(BUILD)/log/$*.log || { tail -20 $(BUILD)/log/$*.log; exit 1; }
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf $(BUILD)

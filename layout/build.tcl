@@ -1,0 +1,31 @@
+# Layout build driver for Magic
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require cosyguard
+
+set cell $::env(CELL)
+set out $::env(OUT)
+file mkdir [file join $out mag] [file join $out gds]
+
+# Draw the cell from its script
+source [file join [file dirname [info script]] $cell.tcl]
+
+# Check the cell in Magic before it is written
+load $cell
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc listall why]
+if {[llength $errors] > 0} {
+    foreach {why boxes} $errors { puts stderr "DRC $cell: $why ([llength $boxes])" }
+    quit -noprompt
+    exit 1
+}
+
+# Write the cell and its subcells
+cd [file join $out mag]
+writeall force
+cd ../gds
+gds write $cell
+puts "built $cell"
+quit -noprompt

@@ -1,0 +1,122 @@
+# Diode finger arrays inside a tap ladder
+
+namespace eval cosyguard {
+    variable diode_table {
+        {fingers         int  1     200   {}}
+        {width           um   0.5   10    {}}
+        {length          um   1     100   {}}
+        {spacing         um   0.27  2     0.27}
+        {finger_contacts int  0     10000 0}
+        {ring_width      um   0.41  5     0.41}
+        {ring_pitch      um   0.34  20    0.34}
+        {bus_width       um   0.5   50    2}
+    }
+}
+
+# Check diode array parameters; finger_contacts 0 means every contact that fits
+proc cosyguard::diode_params {cell argv} {
+    variable diode_table
+    variable licon
+    variable licon_pitch
+    set p [params $cell $diode_table $argv]
+    set most [fit [expr {[dict get $p length] - 160}] $licon $licon_pitch]
+    set count [dict get $p finger_contacts]
+    if {$count == 0} {
+        dict set p finger_contacts $most
+    } else {
+        check_range $cell finger_contacts $count 1 $most
+    }
+    return $p
+}
+
+# Junction area, perimeter and contact counts that the array will draw
+proc cosyguard::diode_geometry {p} {
+    variable licon
+    variable licon_pitch
+    dict with p {}
+    set area [expr {$fingers * $width * $length / 1.0e6}]
+    set perimeter [expr {$fingers * 2 * ($width + $length) / 1000.0}]
+    set columns [llength [columns [expr {60}] [expr {$width - 60}] $licon $licon_pitch]]
+    set inner_y [expr {$length + 2 * $spacing}]
+    set stripe_columns [llength [columns 60 [expr {$ring_width - 60}] $licon $licon_pitch]]
+    set stripe_cuts [fit [expr {$inner_y - 160}] $licon $ring_pitch]
+    return [dict create area_um2 $area perimeter_um $perimeter \
+        finger_cuts [expr {$fingers * $columns * $finger_contacts}] \
+        stripe_cuts [expr {($fingers - 1) * $stripe_columns * $stripe_cuts}]]
+}
+
+# Draw the fingers, the tap ladder and its ring into the edit cell, all in nm.
+# kind is n (n+ fingers, p+ ladder) or p (p+ fingers in n-well, n+ ladder).
+# Returns the inner box, the outer box of the ring and the finger x spans.
+proc cosyguard::draw_diode_fingers {kind p} {
+    variable licon
+    variable licon_pitch
+    variable mcon
+    variable mcon_pitch
+    dict with p {}
+    if {$kind eq "n"} {
+        set finger ndiode; set finger_cut ndiodec
+        set tap psubdiff; set tap_cut psubdiffc; set ring p
+    } else {
+        set finger pdiode; set finger_cut pdiodec
+        set tap nsubdiff; set tap_cut nsubdiffc; set ring n
+    }
+    set pitch [expr {$width + 2 * $spacing + $ring_width}]
+    set inner_x [expr {$fingers * $pitch - $ring_width}]
+    set inner_y [expr {$length + 2 * $spacing}]
+    set y0 $spacing
+    set y1 [expr {$spacing + $length}]
+
+    # Draw each finger with its contacts, li, metal1 and via1
+    set spans {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        set x0 [expr {$spacing + $i * $pitch}]
+        set x1 [expr {$x0 + $width}]
+        lappend spans [list $x0 $x1]
+        rect $finger $x0 $y0 $x1 $y1
+        foreach x [columns [expr {$x0 + 60}] [expr {$x1 - 60}] $licon $licon_pitch] {
+            cut_column $finger_cut $x [expr {$y0 + 80}] [expr {$y1 - 80}] $licon $licon_pitch $finger_contacts
+        }
+        rect locali $x0 $y0 $x1 $y1
+        foreach x [columns [expr {$x0 + 60}] [expr {$x1 - 60}] $mcon $mcon_pitch] {
+            rect viali $x [expr {$y0 + 60}] [expr {$x + $mcon}] [expr {$y1 - 60}]
+        }
+        rect metal1 $x0 $y0 $x1 $y1
+        rect via1 [expr {$x0 + 30}] [expr {$y0 + 30}] [expr {$x1 - 30}] [expr {$y1 - 30}]
+    }
+
+    # Draw the tap stripes between fingers, joined to the ring
+    for {set i 0} {$i < $fingers - 1} {incr i} {
+        set x0 [expr {($i + 1) * $pitch - $ring_width}]
+        set x1 [expr {$x0 + $ring_width}]
+        foreach layer [list $tap locali metal1] { rect $layer $x0 0 $x1 $inner_y }
+        foreach x [columns [expr {$x0 + 60}] [expr {$x1 - 60}] $licon $licon_pitch] {
+            set count [fit [expr {$inner_y - 160}] $licon $ring_pitch]
+            cut_column $tap_cut $x 80 [expr {$inner_y - 80}] $licon $licon_pitch $count
+        }
+        foreach x [columns [expr {$x0 + 60}] [expr {$x1 - 60}] $mcon $mcon_pitch] {
+            rect viali $x 80 [expr {$x + $mcon}] [expr {$inner_y - 80}]
+        }
+    }
+
+    # Close the ladder with its ring
+    set outer [draw_guard_ring $ring thin [list 0 0 $inner_x $inner_y] $ring_width $ring_pitch]
+    return [list [list 0 0 $inner_x $inner_y] $outer $spans]
+}
+
+# Run a metal2 strap over each finger, as wide as the finger pitch allows, up
+# to a bus above top; label the bus and return its box
+proc cosyguard::draw_finger_bus {spans p top port} {
+    dict with p {}
+    set margin [expr {$spacing + $ring_width / 2 / 5 * 5 - 150}]
+    set bus0 [expr {$top + 300}]
+    set bus1 [expr {$bus0 + $bus_width}]
+    set left [expr {[lindex $spans 0 0] - $margin}]
+    set right [expr {[lindex $spans end 1] + $margin}]
+    foreach span $spans {
+        rect metal2 [expr {[lindex $span 0] - $margin}] $spacing [expr {[lindex $span 1] + $margin}] $bus1
+    }
+    rect metal2 $left $bus0 $right $bus1
+    pin $port metal2 $left $bus0 $right $bus1
+    return [list $left $bus0 $right $bus1]
+}

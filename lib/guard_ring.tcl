@@ -1,0 +1,142 @@
+# Closed p+ or n+ guard ring
+
+namespace eval cosyguard {
+    variable guard_ring_table {
+        {type   enum {p n}          {}     {}}
+        {oxide  enum {thin thick}   {}     thin}
+        {box    box  {}             {}     {}}
+        {width  um   0.29           20     0.41}
+        {pitch  um   0.34           20     0.34}
+    }
+}
+
+# Layers and the n-well enclosure of each kind of ring
+proc cosyguard::ring_layers {type oxide} {
+    set prefix [expr {$oxide eq "thick" ? "mv" : ""}]
+    set well [expr {$oxide eq "thick" ? 330 : 180}]
+    if {$type eq "p"} {
+        return [list ${prefix}psubdiff ${prefix}psubdiffc 0]
+    }
+    return [list ${prefix}nsubdiff ${prefix}nsubdiffc $well]
+}
+
+# Check the parameters of a ring; the inner box is four numbers in um
+proc cosyguard::guard_ring_params {argv} {
+    set table {}
+    set boxvalue ""
+    foreach {key value} $argv {
+        if {$key eq "-box"} { set boxvalue $value }
+    }
+    foreach row $cosyguard::guard_ring_table {
+        if {[lindex $row 0] ne "box"} { lappend table $row }
+    }
+    set rest {}
+    set seen 0
+    foreach {key value} $argv {
+        if {$key eq "-box"} { set seen 1; continue }
+        lappend rest $key $value
+    }
+    if {[llength $argv] % 2 != 0} {
+        error "guard_ring: parameters must come in -name value pairs, got '$argv'"
+    }
+    if {!$seen} {
+        error "guard_ring: missing parameter -box (four lengths in um, x0 y0 x1 y1, with x1 > x0 and y1 > y0)"
+    }
+    set p [params guard_ring $table $rest]
+    dict set p box [check_box guard_ring box $boxvalue]
+    return $p
+}
+
+# Check an inner box of four lengths in um and return it in nm
+proc cosyguard::check_box {cell name value} {
+    set message "$cell: -$name must be four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 > x0 and y1 > y0, got '$value'"
+    if {[catch {llength $value} count] || $count != 4} { error $message }
+    set result {}
+    foreach coordinate $value {
+        if {[catch {check_value $cell $name um -5000 5000 $coordinate} nm]} {
+            error $message
+        }
+        lappend result $nm
+    }
+    lassign $result x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} { error $message }
+    return $result
+}
+
+# Draw a ring around an inner box, all in nm, into the edit cell.
+# Returns the outer box of the ring's diffusion.
+proc cosyguard::draw_guard_ring {type oxide box width pitch} {
+    lassign [ring_layers $type $oxide] tap cut well
+    lassign $box x0 y0 x1 y1
+    set X0 [expr {$x0 - $width}]
+    set Y0 [expr {$y0 - $width}]
+    set X1 [expr {$x1 + $width}]
+    set Y1 [expr {$y1 + $width}]
+
+    # Paint the tap, li and metal1 sides
+    foreach layer [list $tap locali metal1] {
+        rect $layer $X0 $Y0 $X1 $y0
+        rect $layer $X0 $y1 $X1 $Y1
+        rect $layer $X0 $y0 $x0 $y1
+        rect $layer $x1 $y0 $X1 $y1
+    }
+
+    # Place the n-well under an n+ ring, widened inward to its minimum width
+    if {$well > 0} {
+        set outside $well
+        set inside [expr {max($well, 840 - $width - $well)}]
+        rect nwell [expr {$X0 - $outside}] [expr {$Y0 - $outside}] [expr {$X1 + $outside}] [expr {$y0 + $inside}]
+        rect nwell [expr {$X0 - $outside}] [expr {$y1 - $inside}] [expr {$X1 + $outside}] [expr {$Y1 + $outside}]
+        rect nwell [expr {$X0 - $outside}] [expr {$Y0 - $outside}] [expr {$x0 + $inside}] [expr {$Y1 + $outside}]
+        rect nwell [expr {$x1 - $inside}] [expr {$Y0 - $outside}] [expr {$X1 + $outside}] [expr {$Y1 + $outside}]
+    }
+
+    # Place contact rows along the sides, the vertical rows kept clear of the corners
+    variable licon
+    variable mcon
+    variable licon_pitch
+    variable mcon_pitch
+    set licon_count [expr {max(1, [fit [expr {$X1 - $X0 - 240}] $licon $pitch])}]
+    set cx0 [expr {($X0 + $x0 - $licon) / 2 / 5 * 5}]
+    set cx1 [expr {($x1 + $X1 - $licon) / 2 / 5 * 5}]
+    set cy0 [expr {($Y0 + $y0 - $licon) / 2 / 5 * 5}]
+    set cy1 [expr {($y1 + $Y1 - $licon) / 2 / 5 * 5}]
+    foreach {layer size step} [list $cut $licon $pitch viali $mcon [expr {max($pitch, $mcon_pitch)}]] {
+        set ends [expr {$layer eq "viali" ? 60 : 120}]
+        foreach y [list $cy0 $cy1] {
+            set count [fit [expr {$X1 - $X0 - 2 * $ends}] $size $step]
+            foreach piece [cut_pieces [expr {$X0 + $ends}] [expr {$X1 - $ends}] $size $step $count] {
+                rect $layer [lindex $piece 0] $y [lindex $piece 1] [expr {$y + $size}]
+            }
+        }
+        set low [expr {$cy0 + $size + $step - $size}]
+        set high [expr {$cy1 - $step + $size}]
+        foreach x [list $cx0 $cx1] {
+            set count [fit [expr {$high - $low}] $size $step]
+            if {$count < 1} { continue }
+            foreach piece [cut_pieces $low $high $size $step $count] {
+                rect $layer $x [lindex $piece 0] [expr {$x + $size}] [lindex $piece 1]
+            }
+        }
+    }
+    return [list $X0 $Y0 $X1 $Y1]
+}
+
+# Draw a guard ring as its own cell with one port, named by -name
+proc cosyguard::guard_ring {args} {
+    set name ""
+    set rest {}
+    foreach {key value} $args {
+        if {$key eq "-name"} { set name $value } else { lappend rest $key $value }
+    }
+    set p [guard_ring_params $rest]
+    if {$name eq ""} { error "guard_ring: missing parameter -name (a cell name)" }
+
+    fresh_cell $name
+    set outer [draw_guard_ring [dict get $p type] [dict get $p oxide] [dict get $p box] \
+        [dict get $p width] [dict get $p pitch]]
+    lassign $outer X0 Y0 X1 Y1
+    set port [expr {[dict get $p type] eq "p" ? "SUB" : "WELL"}]
+    pin $port metal1 $X0 $Y0 [expr {$X0 + [dict get $p width]}] [expr {$Y0 + [dict get $p width]}]
+    return $p
+}

@@ -1,0 +1,4 @@
+* Clamp transistor, small sample
+.subckt clamp_nfet_small D G S B
+XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4
+.ends
