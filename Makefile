@@ -5,6 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(filter-out layout/build.tcl,$(wildcard layout/*.tcl))))
 GDS := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
 LIB := $(wildcard lib/*.tcl)
@@ -20,7 +21,7 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl $(LIB)
 
 test: all
 	tclsh tests/all.tcl
-	signoff run signoff/primitives.toml
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

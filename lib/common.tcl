@@ -63,13 +63,14 @@ proc cosyguard::check_value {cell name kind low high value} {
     set message "$cell: -$name must be [range_text $kind $low $high], got '$value'"
     switch -- $kind {
         int {
-            if {![string is entier -strict $value] || $value < $low || $value > $high} {
+            if {![regexp {^[+-]?[0-9]+$} $value] || $value < $low || $value > $high} {
                 error $message
             }
             return [expr {int($value)}]
         }
         um {
-            if {![string is double -strict $value] || $value < $low || $value > $high} {
+            if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value]
+                    || $value < $low || $value > $high} {
                 error $message
             }
             set nm [expr {round($value * 1000.0)}]

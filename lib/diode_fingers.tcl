@@ -29,20 +29,26 @@ proc cosyguard::diode_params {cell argv} {
     return $p
 }
 
-# Junction area, perimeter and contact counts that the array will draw
-proc cosyguard::diode_geometry {p} {
+# Junction area, perimeter and the diffusion contacts of each terminal that
+# the array will draw: finger_cuts on the fingers, tap_cuts on the ladder
+# stripes and its ring
+proc cosyguard::diode_geometry {kind p} {
     variable licon
     variable licon_pitch
     dict with p {}
     set area [expr {$fingers * $width * $length / 1.0e6}]
     set perimeter [expr {$fingers * 2 * ($width + $length) / 1000.0}]
-    set columns [llength [columns [expr {60}] [expr {$width - 60}] $licon $licon_pitch]]
+    set columns [llength [columns 60 [expr {$width - 60}] $licon $licon_pitch]]
+    set pitch [expr {$width + 2 * $spacing + $ring_width}]
+    set inner_x [expr {$fingers * $pitch - $ring_width}]
     set inner_y [expr {$length + 2 * $spacing}]
     set stripe_columns [llength [columns 60 [expr {$ring_width - 60}] $licon $licon_pitch]]
     set stripe_cuts [fit [expr {$inner_y - 160}] $licon $ring_pitch]
+    set ring [expr {$kind eq "n" ? "p" : "n"}]
+    set ring_cuts [ring_cuts $ring thin [list 0 0 $inner_x $inner_y] $ring_width $ring_pitch]
     return [dict create area_um2 $area perimeter_um $perimeter \
         finger_cuts [expr {$fingers * $columns * $finger_contacts}] \
-        stripe_cuts [expr {($fingers - 1) * $stripe_columns * $stripe_cuts}]]
+        tap_cuts [expr {($fingers - 1) * $stripe_columns * $stripe_cuts + $ring_cuts}]]
 }
 
 # Draw the fingers, the tap ladder and its ring into the edit cell, all in nm.
@@ -104,17 +110,17 @@ proc cosyguard::draw_diode_fingers {kind p} {
     return [list [list 0 0 $inner_x $inner_y] $outer $spans]
 }
 
-# Run a metal2 strap over each finger, as wide as the finger pitch allows, up
-# to a bus above top; label the bus and return its box
+# Run a metal2 strap over each finger up to a bus above top; label the bus
+# and return its box. The straps keep to the finger width, because any wider
+# metal on the finger net only adds capacitance to the well or substrate.
 proc cosyguard::draw_finger_bus {spans p top port} {
     dict with p {}
-    set margin [expr {$spacing + $ring_width / 2 / 5 * 5 - 150}]
     set bus0 [expr {$top + 300}]
     set bus1 [expr {$bus0 + $bus_width}]
-    set left [expr {[lindex $spans 0 0] - $margin}]
-    set right [expr {[lindex $spans end 1] + $margin}]
+    set left [lindex $spans 0 0]
+    set right [lindex $spans end 1]
     foreach span $spans {
-        rect metal2 [expr {[lindex $span 0] - $margin}] $spacing [expr {[lindex $span 1] + $margin}] $bus1
+        rect metal2 [lindex $span 0] $spacing [lindex $span 1] $bus1
     }
     rect metal2 $left $bus0 $right $bus1
     pin $port metal2 $left $bus0 $right $bus1

@@ -33,5 +33,5 @@ proc cosyguard::diode_pd2nw_array {args} {
     draw_finger_bus $spans $p $Q1 A
     pin C metal1 $X0 $Y0 [expr {$X0 + $ring}] [expr {$Y0 + $ring}]
     pin SUB metal1 $P0 $Q0 [expr {$P0 + $ring}] [expr {$Q0 + $ring}]
-    return [diode_geometry $p]
+    return [diode_geometry p $p]
 }

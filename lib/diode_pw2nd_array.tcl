@@ -12,5 +12,5 @@ proc cosyguard::diode_pw2nd_array {args} {
     draw_finger_bus $spans $p $Y1 C
     set ring [dict get $p ring_width]
     pin A metal1 $X0 $Y0 [expr {$X0 + $ring}] [expr {$Y0 + $ring}]
-    return [diode_geometry $p]
+    return [diode_geometry n $p]
 }

@@ -22,34 +22,46 @@ proc cosyguard::ring_layers {type oxide} {
 
 # Check the parameters of a ring; the inner box is four numbers in um
 proc cosyguard::guard_ring_params {argv} {
-    set table {}
-    set boxvalue ""
-    foreach {key value} $argv {
-        if {$key eq "-box"} { set boxvalue $value }
-    }
-    foreach row $cosyguard::guard_ring_table {
-        if {[lindex $row 0] ne "box"} { lappend table $row }
-    }
-    set rest {}
-    set seen 0
-    foreach {key value} $argv {
-        if {$key eq "-box"} { set seen 1; continue }
-        lappend rest $key $value
-    }
+    variable guard_ring_table
     if {[llength $argv] % 2 != 0} {
         error "guard_ring: parameters must come in -name value pairs, got '$argv'"
     }
+    set table {}
+    set known {}
+    foreach row $guard_ring_table {
+        lappend known -[lindex $row 0]
+        if {[lindex $row 0] ne "box"} { lappend table $row }
+    }
+    set rest {}
+    set boxvalue ""
+    set seen 0
+    foreach {key value} $argv {
+        if {$key ni $known} {
+            error "guard_ring: unknown parameter '$key'; allowed: [join $known {, }]"
+        }
+        if {$key eq "-box"} {
+            set boxvalue $value
+            set seen 1
+        } else {
+            lappend rest $key $value
+        }
+    }
     if {!$seen} {
-        error "guard_ring: missing parameter -box (four lengths in um, x0 y0 x1 y1, with x1 > x0 and y1 > y0)"
+        error "guard_ring: missing parameter -box ([box_text])"
     }
     set p [params guard_ring $table $rest]
     dict set p box [check_box guard_ring box $boxvalue]
     return $p
 }
 
+# Describe the allowed form of an inner box
+proc cosyguard::box_text {} {
+    return "four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 > x0 and y1 > y0"
+}
+
 # Check an inner box of four lengths in um and return it in nm
 proc cosyguard::check_box {cell name value} {
-    set message "$cell: -$name must be four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 > x0 and y1 > y0, got '$value'"
+    set message "$cell: -$name must be [box_text], got '$value'"
     if {[catch {llength $value} count] || $count != 4} { error $message }
     set result {}
     foreach coordinate $value {
@@ -61,6 +73,56 @@ proc cosyguard::check_box {cell name value} {
     lassign $result x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} { error $message }
     return $result
+}
+
+# Contact and mcon rows of a ring as {layer x0 y0 x1 y1} pieces, the
+# vertical rows kept clear of the corners
+proc cosyguard::ring_cut_pieces {cut box width pitch} {
+    variable licon
+    variable mcon
+    variable mcon_pitch
+    lassign $box x0 y0 x1 y1
+    set X0 [expr {$x0 - $width}]
+    set Y0 [expr {$y0 - $width}]
+    set X1 [expr {$x1 + $width}]
+    set Y1 [expr {$y1 + $width}]
+    set cx0 [expr {($X0 + $x0 - $licon) / 2 / 5 * 5}]
+    set cx1 [expr {($x1 + $X1 - $licon) / 2 / 5 * 5}]
+    set cy0 [expr {($Y0 + $y0 - $licon) / 2 / 5 * 5}]
+    set cy1 [expr {($y1 + $Y1 - $licon) / 2 / 5 * 5}]
+    set result {}
+    foreach {layer size step ends} [list $cut $licon $pitch 120 viali $mcon [expr {max($pitch, $mcon_pitch)}] 60] {
+        foreach y [list $cy0 $cy1] {
+            set count [fit [expr {$X1 - $X0 - 2 * $ends}] $size $step]
+            foreach piece [cut_pieces [expr {$X0 + $ends}] [expr {$X1 - $ends}] $size $step $count] {
+                lappend result [list $layer [lindex $piece 0] $y [lindex $piece 1] [expr {$y + $size}]]
+            }
+        }
+        set low [expr {$cy0 + $step}]
+        set high [expr {$cy1 - $step + $size}]
+        foreach x [list $cx0 $cx1] {
+            set count [fit [expr {$high - $low}] $size $step]
+            if {$count < 1} { continue }
+            foreach piece [cut_pieces $low $high $size $step $count] {
+                lappend result [list $layer $x [lindex $piece 0] [expr {$x + $size}] [lindex $piece 1]]
+            }
+        }
+    }
+    return $result
+}
+
+# Number of diffusion contacts that a ring draws
+proc cosyguard::ring_cuts {type oxide box width pitch} {
+    variable licon
+    variable licon_pitch
+    set cut [lindex [ring_layers $type $oxide] 1]
+    set total 0
+    foreach piece [ring_cut_pieces $cut $box $width $pitch] {
+        lassign $piece layer x0 y0 x1 y1
+        if {$layer ne $cut} { continue }
+        incr total [fit [expr {max($x1 - $x0, $y1 - $y0)}] $licon $licon_pitch]
+    }
+    return $total
 }
 
 # Draw a ring around an inner box, all in nm, into the edit cell.
@@ -91,46 +153,16 @@ proc cosyguard::draw_guard_ring {type oxide box width pitch} {
         rect nwell [expr {$x1 - $inside}] [expr {$Y0 - $outside}] [expr {$X1 + $outside}] [expr {$Y1 + $outside}]
     }
 
-    # Place contact rows along the sides, the vertical rows kept clear of the corners
-    variable licon
-    variable mcon
-    variable licon_pitch
-    variable mcon_pitch
-    set licon_count [expr {max(1, [fit [expr {$X1 - $X0 - 240}] $licon $pitch])}]
-    set cx0 [expr {($X0 + $x0 - $licon) / 2 / 5 * 5}]
-    set cx1 [expr {($x1 + $X1 - $licon) / 2 / 5 * 5}]
-    set cy0 [expr {($Y0 + $y0 - $licon) / 2 / 5 * 5}]
-    set cy1 [expr {($y1 + $Y1 - $licon) / 2 / 5 * 5}]
-    foreach {layer size step} [list $cut $licon $pitch viali $mcon [expr {max($pitch, $mcon_pitch)}]] {
-        set ends [expr {$layer eq "viali" ? 60 : 120}]
-        foreach y [list $cy0 $cy1] {
-            set count [fit [expr {$X1 - $X0 - 2 * $ends}] $size $step]
-            foreach piece [cut_pieces [expr {$X0 + $ends}] [expr {$X1 - $ends}] $size $step $count] {
-                rect $layer [lindex $piece 0] $y [lindex $piece 1] [expr {$y + $size}]
-            }
-        }
-        set low [expr {$cy0 + $size + $step - $size}]
-        set high [expr {$cy1 - $step + $size}]
-        foreach x [list $cx0 $cx1] {
-            set count [fit [expr {$high - $low}] $size $step]
-            if {$count < 1} { continue }
-            foreach piece [cut_pieces $low $high $size $step $count] {
-                rect $layer $x [lindex $piece 0] [expr {$x + $size}] [lindex $piece 1]
-            }
-        }
-    }
+    # Place contact rows along the sides
+    foreach piece [ring_cut_pieces $cut $box $width $pitch] { rect {*}$piece }
     return [list $X0 $Y0 $X1 $Y1]
 }
 
 # Draw a guard ring as its own cell with one port, named by -name
 proc cosyguard::guard_ring {args} {
-    set name ""
-    set rest {}
-    foreach {key value} $args {
-        if {$key eq "-name"} { set name $value } else { lappend rest $key $value }
-    }
+    set name [take_name guard_ring args]
+    set rest $args
     set p [guard_ring_params $rest]
-    if {$name eq ""} { error "guard_ring: missing parameter -name (a cell name)" }
 
     fresh_cell $name
     set outer [draw_guard_ring [dict get $p type] [dict get $p oxide] [dict get $p box] \

@@ -1,4 +1,4 @@
 * n+/p-well diode array at the pad size
 .subckt diode_pw2nd_pad A C
-XD1 A C sky130_fd_pr__diode_pw2nd_05v5 area=25.5 perim=61.7 m=12
+XD1 A C sky130_fd_pr__diode_pw2nd_05v5 area=25.5 perim=61.7 m=10
 .ends

@@ -1,0 +1,128 @@
+# cosyguard
+
+cosyguard is a Tcl library of layout primitives for the 3.3 V and 5 V devices of the SKY130A open PDK. Each primitive is drawn by a generator that runs inside Magic and paints the cell with Magic's paint commands, so every cell is built from source and no kit cell is copied. The library is made for the ESD-protected antenna pad of a battery-less asset tag. The pad must survive HBM zaps on all four zap paths while it draws only nanoamperes in standby, because the tag lives on harvested energy. The pad, its RC-triggered rail clamp and the wake-up receiver of release 2 will be built from these primitives and are not built yet (see [Open items](#open-items)).
+
+## Tools
+
+You need the following tools on your PATH:
+
+- Magic, for drawing, DRC and extraction
+- Netgen, for LVS
+- KLayout, for the second DRC deck
+- ngspice
+- tclsh with the tcltest package
+- `signoff`, the sign-off command
+
+The SKY130A kit must be installed under `PDK_ROOT`, so that `$PDK_ROOT/sky130A` exists. Export `PDK_ROOT` or pass it to make, as in `make PDK_ROOT=<dir>`.
+
+`signoff` is required. The tests end with `signoff run`, and without it `make test` fails. The last line that `signoff run` prints is its verdict, and only a last line of `SIGNOFF PASS` means that the configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-item list, which is not sign-off.
+
+## Building and testing
+
+Run both commands from the top of the repository.
+
+```
+make
+make test
+```
+
+`make` builds every sample cell from its script in `layout/` into `build/`. Magic draws each cell through the driver `layout/build.tcl`, runs its full DRC and writes the GDS to `build/gds/` and the Magic views to `build/mag/`. A cell with a DRC error stops the build, and the tail of its log in `build/log/` is printed. To build one cell, name its GDS, for example `make build/gds/clamp_nfet_small.gds`.
+
+`make test` builds first, then runs the tcltest suite with `tclsh tests/all.tcl` and `signoff run` on every configuration in `signoff/`. The suite prints each test file as it runs it and ends with a line of the form `N passed, N failed`. The configuration `signoff/primitives.toml` checks the eight sample cells with DRC in Magic and KLayout, LVS with device sizes against the schematics in `schematics/`, and extraction. Its report is written to `build/signoff/primitives/report.json`. A whole sign-off run takes minutes.
+
+## Using the generators
+
+Start Magic with the kit's startup file and load the package at the Magic prompt.
+
+```
+magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+```
+lappend auto_path <repo>/lib
+package require cosyguard
+cosyguard::diode_pw2nd_array -name my_diode -fingers 12 -width 0.85 -length 30
+```
+
+Every generator draws into the cell named by `-name` and leaves that cell loaded. Anything already in a cell of that name is erased first. Lengths are given in um on the 0.005 um grid. A parameter that is missing, unknown or out of range stops the generator with a message that names the parameter and its allowed range, for example:
+
+```
+diode_pw2nd_array: -width must be a length in um from 0.5 to 10 on the 0.005 um grid, got '12'
+```
+
+The diode arrays return the junction area and perimeter and the contact counts that they drew, and `clamp_nfet` returns the total gate width and the drain and source contact counts. Save a cell with Magic's `writeall` or `gds write`.
+
+| Generator | Draws | Ports |
+|---|---|---|
+| `diode_pw2nd_array` | n+ fingers of `sky130_fd_pr__diode_pw2nd_05v5` in p-well, with a p+ tap stripe between neighbouring fingers, inside a closed p+ ring | C (cathode, finger bus on metal2), A (anode, ring on metal1) |
+| `diode_pd2nw_array` | p+ fingers of `sky130_fd_pr__diode_pd2nw_05v5` in an n-well, with an n+ tap stripe between neighbouring fingers, inside a closed n+ ring, and a closed p+ ring outside the well | A (anode, finger bus on metal2), C (cathode, n+ ring on metal1), SUB (p+ ring on metal1) |
+| `clamp_nfet` | multi-finger `sky130_fd_pr__nfet_g5v0d10v5` with shared drain and source stripes and the gates strapped at both ends, in blocks separated by body taps, each row of blocks inside its own closed p+ ring | D (drain bus on metal2), S (source bus on metal2), G (top gate bar on metal1), B (lowest ring on metal1) |
+| `guard_ring` | a closed p+ or n+ ring around a given box | SUB for a p+ ring or WELL for an n+ ring (metal1) |
+
+### Diode arrays
+
+Both diode generators take the same parameters.
+
+| Parameter | Range | Default | Sets |
+|---|---|---|---|
+| `-fingers` | 1 to 200 | required | number of fingers |
+| `-width` | 0.5 to 10 um | required | finger width |
+| `-length` | 1 to 100 um | required | finger length |
+| `-spacing` | 0.27 to 2 um | 0.27 | gap between a finger and the taps around it |
+| `-finger_contacts` | 0 to 10000 | 0 | contacts in each contact column of a finger, from 1 to as many as fit; 0 places as many as fit |
+| `-ring_width` | 0.41 to 5 um | 0.41 | width of the ring and of the tap stripes |
+| `-ring_pitch` | 0.34 to 20 um | 0.34 | contact pitch in the ring and the tap stripes |
+| `-bus_width` | 0.5 to 50 um | 2 | width of the metal2 finger bus |
+
+### Clamp transistor
+
+The clamp draws `-fingers` gates in each block, `-blocks` blocks in each row and `-rows` rows. Finger width stops at 26 um, so that no n+ diffusion lies farther than 15 um from a p+ tap (latch-up rule LU.2).
+
+| Parameter | Range | Default | Sets |
+|---|---|---|---|
+| `-fingers` | even, 2 to 64 | required | gate fingers in each block |
+| `-blocks` | 1 to 64 | 1 | blocks in each row, separated by body tap stripes |
+| `-rows` | 1 to 8 | 1 | rows, each inside its own p+ ring |
+| `-width` | 1 to 26 um | required | finger width |
+| `-length` | 0.5 to 10 um | required | gate length |
+| `-stripe` | 0.41 to 4 um | 0.41 | width of each drain and source stripe |
+| `-drain_contacts` | 0 to 10000 | 0 | contacts in each contact column of a drain stripe, from 1 to as many as fit; 0 places as many as fit |
+| `-source_contacts` | 0 to 10000 | 0 | as `-drain_contacts`, for the source stripes |
+| `-ring_width` | 0.41 to 5 um | 0.41 | width of the rings and of the body tap stripes |
+| `-body_pitch` | 0.34 to 20 um | 0.34 | contact pitch in the rings and the body tap stripes |
+| `-bus_width` | 0.5 to 50 um | 2 | width of the metal2 drain and source buses |
+
+### Guard ring
+
+| Parameter | Range | Default | Sets |
+|---|---|---|---|
+| `-type` | p or n | required | p+ ring, or n+ ring in its own n-well |
+| `-oxide` | thin or thick | thin | taps for thin-oxide devices, or for the thick-oxide 5 V devices |
+| `-box` | four lengths x0 y0 x1 y1, each from -5000 to 5000 um, with x1 > x0 and y1 > y0 | required | inner edge of the ring |
+| `-width` | 0.29 to 20 um | 0.41 | ring width |
+| `-pitch` | 0.34 to 20 um | 0.34 | contact pitch |
+
+To put a ring around a cell you have built, take its box with `cosyguard::around <cell> <gap>`, draw the ring, and then place the cell inside with `cosyguard::place <cell>`, which also repeats the cell's port labels in the ring cell. The scripts `layout/guard_ring_small.tcl` and `layout/guard_ring_pad.tcl` do this.
+
+## Sample cells
+
+Each generator has a sample cell at a small size and one at the size the pad will use, and `signoff/primitives.toml` checks all eight. Each sample cell has a script in `layout/` and a schematic in `schematics/`, written apart from the layout.
+
+| Cell | Generator and sizes | Ports |
+|---|---|---|
+| `diode_pw2nd_small` | `diode_pw2nd_array`, 2 fingers of 1 um by 5 um | A, C |
+| `diode_pw2nd_pad` | `diode_pw2nd_array`, 10 fingers of 0.85 um by 30 um, 4 um bus | A, C |
+| `diode_pd2nw_small` | `diode_pd2nw_array`, 2 fingers of 1 um by 5 um, 6 contacts in each column, 0.68 um ring pitch | A, C, SUB |
+| `diode_pd2nw_pad` | `diode_pd2nw_array`, 10 fingers of 0.85 um by 30 um, 4 um bus | A, C, SUB |
+| `clamp_nfet_small` | `clamp_nfet`, 4 fingers of 5 um, 1 um long | D, G, S, B |
+| `clamp_nfet_pad` | `clamp_nfet`, 8 fingers in each of 8 blocks in 2 rows, 23.5 um wide and 1 um long, 8 um buses | D, G, S, B |
+| `guard_ring_small` | `guard_ring`, n+ ring at the default width and pitch, 0.5 um around a one-finger `diode_pw2nd_array` of 1 um by 3 um | A, C, WELL |
+| `guard_ring_pad` | `guard_ring`, thick-oxide n+ ring 0.8 um wide with a 0.5 um contact pitch, 1 um around a copy of the pad-size clamp | D, G, S, B, WELL |
+
+## Open items
+
+`signoff/pending` lists everything that is not met yet, one row each, with its key and the reason. A row stays until the item it names is built and passes in its configuration, and a row under which nothing fails any more must be removed. Rows keyed by a configuration, such as `primitives:*` or `esd_pad:*`, are read by `signoff`, which still runs and prints the listed checks but reports them as open. Rows keyed `cosyguard:` are the project's own and name the cells, studies, benches, planted faults, views and documents still to come. `cosyguard:doc:design_review` stays until every row of the design review table in `doc/design_review.rst` names a test or run that exists in the repository.
+
+## Continuous integration
+
+`.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. It fails when any test or sign-off fails. It runs with an empty HOME, so it must not depend on anything in your home directory.
