@@ -15,7 +15,8 @@ all: $(GDS)
 
 $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl $(LIB)
 	@mkdir -p $(BUILD)/log
-	CELL=$* OUT=$(abspath $(BUILD)) $(MAGIC) layout/build.tcl > $(BUILD)/log/$*.log 2>&1 </dev/null || { tail -20 $(BUILD)/log/$*.log; exit 1; }
+	@echo "magic $*"
+	@CELL=$* OUT=$(abspath $(BUILD)) $(MAGIC) layout/build.tcl > $(BUILD)/log/$*.log 2>&1 </dev/null || { tail -20 $(BUILD)/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS for $*"; exit 1; }
 	@grep -q "^built $*" $(BUILD)/log/$*.log || { tail -20 $(BUILD)/log/$*.log; exit 1; }
 

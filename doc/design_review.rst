@@ -149,7 +149,7 @@ work that will cover it, and ``cosyguard:doc:design_review`` stays open in
        extraction.
      - The sizing is covered by ``calc/contacts.tcl`` with
        ``tests/contacts.test``, which give the contact resistance of each
-       terminal of every sample cell at hrhc. Not covered yet: the slow corner on the hrhc extraction in the
+       terminal of the diode and clamp sample cells at hrhc. Not covered yet: the slow corner on the hrhc extraction in the
        crossing study (issue 8).
    * - DR11. Counting RTRIG in drawn squares is 9% off.
      - The kit model gives the resistor an effective width of 0.634 um, so
@@ -172,7 +172,10 @@ work that will cover it, and ``cosyguard:doc:design_review`` stays open in
      - Before the 6.5 V row judges vcore, the post step of each HBM bench
        adds to it the diode's spreading drop at the peak current, estimated
        from the well and diffusion sheet resistances. Both diode generators
-       place a tap stripe between neighbouring fingers.
+       place a tap stripe between neighbouring fingers. With the stripes,
+       ``tclsh calc/contacts.tcl`` estimates 0.43 Ohm (0.61 Ohm at hrhc)
+       for the pad-size DUP and 1.98 Ohm for the pad-size DDN at low
+       injection, which is 1.3 V at the 1 kV peak on the NS and ND paths.
      - The tap stripes are drawn in the diode sample cells, which ``make``
        builds and ``signoff run signoff/primitives.toml`` checks. The
        estimate is covered by ``calc/contacts.tcl`` with

@@ -4,7 +4,7 @@ package require cosyguard
 
 set cell $::env(CELL)
 set out $::env(OUT)
-file mkdir [file join $out mag] [file join $out gds]
+file mkdir [file join $out mag] [file join $out gds] [file join $out spice]
 
 # Draw the cell from its script
 source [file join [file dirname [info script]] $cell.tcl]
@@ -27,5 +27,12 @@ cd [file join $out mag]
 writeall force
 cd ../gds
 gds write $cell
+
+# Extract the layout netlist
+cd ../mag
+load $cell
+extract all
+ext2spice lvs
+ext2spice -o [file join $out spice $cell.spice]
 puts "built $cell"
 quit -noprompt

@@ -8,8 +8,6 @@ namespace eval cosyguard {
     variable licon_pitch 340
     variable mcon       170
     variable mcon_pitch 360
-    variable via1       150
-    variable via1_pitch 320
 
     # Cell being drawn and the port labels of every drawn cell
     variable current ""

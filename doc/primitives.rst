@@ -1,0 +1,200 @@
+Layout primitives
+=================
+
+The primitives are drawn by the Magic Tcl generators in ``lib/`` and are
+signed off as eight sample cells, each generator at a small size and at the
+size that the protected pad will use. Every figure below comes from the
+command named beside it, run on the cells that ``make`` builds from this tree.
+
+Diode arrays
+------------
+
+Each array is a row of diffusion fingers with a tap stripe between every pair
+of fingers, and the stripes join a closed ring of the same tap. Every finger
+therefore lies in its own closed ring, and the current of a finger reaches a
+tap on both of its long sides. The n+/p-well array (``diode_pw2nd_array``)
+uses n+ fingers in a p+ ladder. The p+/n-well array (``diode_pd2nw_array``)
+uses p+ fingers in an n+ ladder inside one n-well, with a closed p+ ring
+outside the well. Each finger carries a metal2 strap to a bus above the
+array. The straps are kept to the finger width, because wider metal on the
+pad net only adds capacitance to the well or the substrate.
+
+The pad-size arrays have 10 fingers of 0.85 um by 30 um (255 um2 of junction
+each) and 0.75 um tap stripes, which hold two contact columns.
+
+Clamp transistor
+----------------
+
+``clamp_nfet`` draws rows of blocks. A block is a group of
+``nfet_g5v0d10v5`` fingers on shared source and drain stripes, with source
+stripes at both ends, and a body tap stripe stands between blocks. Each row
+sits in its own closed p+ ring. The gates of a row are strapped by contacted
+poly bars at both ends of the fingers, and the bars of all rows are joined on
+metal3. Drains run up on metal2 to a bus above each row and sources run down
+to a bus below it. The drain buses are joined on the left and the source buses
+on the right.
+
+The finger width is limited to 26 um, because Magic's rule LU.2 allows no
+n-diffusion farther than 15 um from a p+ tap. The pad-size clamp has 2 rows of
+8 blocks of 8 fingers, 23.5 um wide and 1.0 um long, which is 3.008 mm of
+gate.
+
+Sample cells
+------------
+
+The areas are the ``area_um2`` figures of ``signoff run
+signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Generator and size
+     - Ports
+     - Area (um2)
+   * - ``diode_pw2nd_small``
+     - n+/p-well array, 2 fingers of 1 um by 5 um
+     - A, C
+     - 40.1
+   * - ``diode_pw2nd_pad``
+     - n+/p-well array, 10 fingers of 0.85 um by 30 um
+     - A, C
+     - 816.8
+   * - ``diode_pd2nw_small``
+     - p+/n-well array, 2 fingers of 1 um by 5 um, 6 contacts per finger,
+       ring contacts at 0.68 um
+     - A, C, SUB
+     - 66.0
+   * - ``diode_pd2nw_pad``
+     - p+/n-well array, 10 fingers of 0.85 um by 30 um
+     - A, C, SUB
+     - 963.9
+   * - ``clamp_nfet_small``
+     - clamp, 4 fingers of 5 um by 1 um
+     - D, G, S, B
+     - 172.6
+   * - ``clamp_nfet_pad``
+     - clamp, 2 rows of 8 blocks of 8 fingers, 23.5 um by 1 um
+     - D, G, S, B
+     - 10927
+   * - ``guard_ring_small``
+     - n+ ring around a one-finger n+/p-well array
+     - A, C, WELL
+     - 40.1
+   * - ``guard_ring_pad``
+     - thick-oxide n+ ring with single contacts at 0.5 um around the
+       pad-size clamp
+     - D, G, S, B, WELL
+     - 11848
+
+Specification rows
+------------------
+
+The rows are the project's own and live in ``signoff/primitives.toml``. The
+figures are from ``signoff sim signoff/primitives.toml diode_cap --corner C``
+and ``signoff sim signoff/primitives.toml clamp_leak --corner C`` for each
+corner C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``diode_pair_cap``, pad-size DUP and DDN as on the pad
+     - 0.8 pF
+     - 0.752
+     - 0.790
+     - 0.697
+   * - ``clamp_ioff_tt``, clamp drain current at 3.3 V, off
+     - 1 nA at tt
+     - 0.378
+     - not judged
+     - not judged
+   * - ``clamp_ioff_hot``
+     - 25 nA at ff_hot
+     - not judged
+     - not judged
+     - 18.9
+   * - ``clamp_leak_gmin``, shift between gmin of 1e-15 S and 1e-17 S
+     - 10 pA
+     - 0.27
+     - 0.83
+     - 0.28
+
+The diode pair is largest with PAD at 0 V, where DDN has no bias and DUP is
+reversed by 3.3 V. The kit's junction parameters at tt give 0.366 pF for DDN
+and 0.138 pF for DUP there, and the extracted wiring on the pad net adds
+0.247 pF, so the hand figure is 0.752 pF. ``tests/diode_cap.test`` holds the
+bench to that figure within 3%. The diode pair leaves little of the 1 pF
+``pad_cap`` row, which is why the arrays sit at the low end of the planned
+250 to 350 um2.
+
+Contact and well resistance
+---------------------------
+
+Every current-carrying terminal is filled with diffusion contacts at the
+minimum pitch unless a smaller count is asked for, and the counts are sized
+against the high-resistance extraction values (hrhc) of the kit's Magic
+technology file. ``tclsh calc/contacts.tcl`` prints the figures below. The
+contact counts are the generators' own arithmetic, and ``tests/contacts.test``
+holds them equal to the cuts that Magic writes into the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Terminal
+     - Cuts
+     - Typical (Ohm)
+     - hrhc (Ohm)
+     - Drop at 0.667 A, hrhc (V)
+   * - ``diode_pw2nd_pad``
+     - C, n+ fingers
+     - 1760
+     - 0.105
+     - 0.159
+     - 0.106
+   * - ``diode_pw2nd_pad``
+     - A, p+ taps
+     - 1912
+     - 0.306
+     - 0.439
+     - 0.293
+   * - ``diode_pd2nw_pad``
+     - A, p+ fingers
+     - 1760
+     - 0.332
+     - 0.477
+     - 0.318
+   * - ``diode_pd2nw_pad``
+     - C, n+ taps
+     - 1912
+     - 0.097
+     - 0.146
+     - 0.098
+   * - ``clamp_nfet_pad``
+     - D
+     - 4416
+     - 0.042
+     - 0.063
+     - 0.042
+   * - ``clamp_nfet_pad``
+     - S
+     - 5520
+     - 0.034
+     - 0.051
+     - 0.034
+
+The kit's diode models carry almost no series resistance, and Magic does not
+extract the well between a finger and its taps. The same command therefore
+prints a low-injection estimate of that spreading resistance: the well's
+sheet resistance times the 0.27 um finger-to-tap spacing, over both long
+sides of every finger. It gives 1.98 Ohm for ``diode_pw2nd_pad`` (p-well,
+4.4 kOhm per square in both variants) and 0.43 Ohm typical or 0.61 Ohm hrhc
+for ``diode_pd2nw_pad`` (n-well). At the 1 kV peak the p-well figure is a
+drop of 1.3 V. It is a low-injection figure, and conductivity modulation
+lowers the real resistance at that current. The HBM benches of the pad will
+add it to their core-side figure as it stands.

@@ -11,9 +11,10 @@ You need the following tools on your PATH:
 - KLayout, for the second DRC deck
 - ngspice
 - tclsh with the tcltest package
+- Python 3 with the `klayout` module, which the tests use to count contact cuts in the built GDS
 - `signoff`, the sign-off command
 
-The SKY130A kit must be installed under `PDK_ROOT`, so that `$PDK_ROOT/sky130A` exists. Export `PDK_ROOT` or pass it to make, as in `make PDK_ROOT=<dir>`.
+The SKY130A kit must be installed under `PDK_ROOT`, so that `$PDK_ROOT/sky130A` exists. Export `PDK_ROOT` or pass it to make, as in `make PDK_ROOT=<dir>`. The tests run `python3` unless you name another interpreter in `PYTHON_EXE`.
 
 `signoff` is required. The tests end with `signoff run`, and without it `make test` fails. The last line that `signoff run` prints is its verdict, and only a last line of `SIGNOFF PASS` means that the configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-item list, which is not sign-off.
 
@@ -26,9 +27,11 @@ make
 make test
 ```
 
-`make` builds every sample cell from its script in `layout/` into `build/`. Magic draws each cell through the driver `layout/build.tcl`, runs its full DRC and writes the GDS to `build/gds/` and the Magic views to `build/mag/`. A cell with a DRC error stops the build, and the tail of its log in `build/log/` is printed. To build one cell, name its GDS, for example `make build/gds/clamp_nfet_small.gds`.
+`make` builds every sample cell from its script in `layout/` into `build/`. Magic draws each cell through the driver `layout/build.tcl`, runs its full DRC and writes the GDS to `build/gds/`, the Magic views to `build/mag/` and Magic's extracted netlist to `build/spice/`. A cell with a DRC error stops the build, and the tail of its log in `build/log/` is printed. To build one cell, name its GDS, for example `make build/gds/clamp_nfet_small.gds`.
 
-`make test` builds first, then runs the tcltest suite with `tclsh tests/all.tcl` and `signoff run` on every configuration in `signoff/`. The suite prints each test file as it runs it and ends with a line of the form `N passed, N failed`. The configuration `signoff/primitives.toml` checks the eight sample cells with DRC in Magic and KLayout, LVS with device sizes against the schematics in `schematics/`, and extraction. Its report is written to `build/signoff/primitives/report.json`. A whole sign-off run takes minutes.
+`make test` builds first, then runs the tcltest suite with `tclsh tests/all.tcl` and `signoff run` on every configuration in `signoff/`. The suite prints each test file as it runs it and ends with a line of the form `N passed, N failed`. The configuration `signoff/primitives.toml` checks the eight sample cells with DRC in Magic and KLayout, LVS with device sizes against the schematics in `schematics/`, and extraction. It also runs two benches on the pad-size cells, `benches/diode_cap.sp` for the capacitance of the diode pair and `benches/clamp_leak.sp` for the off-current of the clamp, against its own rows. Its report is written to `build/signoff/primitives/report.json`. A whole sign-off run takes minutes.
+
+The hand calculation `calc/contacts.tcl` reads the kit's Magic technology file and prints the contact resistance of each contacted terminal of the diode arrays and the clamp, at the typical and at the high-resistance (hrhc) extraction values, with an estimate of each diode array's well spreading resistance. Run it as `tclsh calc/contacts.tcl` for the pad-size cells, or name the sample cells you want after it.
 
 ## Using the generators
 
@@ -111,9 +114,9 @@ Each generator has a sample cell at a small size and one at the size the pad wil
 | Cell | Generator and sizes | Ports |
 |---|---|---|
 | `diode_pw2nd_small` | `diode_pw2nd_array`, 2 fingers of 1 um by 5 um | A, C |
-| `diode_pw2nd_pad` | `diode_pw2nd_array`, 10 fingers of 0.85 um by 30 um, 4 um bus | A, C |
+| `diode_pw2nd_pad` | `diode_pw2nd_array`, 10 fingers of 0.85 um by 30 um, 0.75 um ring and tap stripes, 4 um bus | A, C |
 | `diode_pd2nw_small` | `diode_pd2nw_array`, 2 fingers of 1 um by 5 um, 6 contacts in each column, 0.68 um ring pitch | A, C, SUB |
-| `diode_pd2nw_pad` | `diode_pd2nw_array`, 10 fingers of 0.85 um by 30 um, 4 um bus | A, C, SUB |
+| `diode_pd2nw_pad` | `diode_pd2nw_array`, 10 fingers of 0.85 um by 30 um, 0.75 um ring and tap stripes, 4 um bus | A, C, SUB |
 | `clamp_nfet_small` | `clamp_nfet`, 4 fingers of 5 um, 1 um long | D, G, S, B |
 | `clamp_nfet_pad` | `clamp_nfet`, 8 fingers in each of 8 blocks in 2 rows, 23.5 um wide and 1 um long, 8 um buses | D, G, S, B |
 | `guard_ring_small` | `guard_ring`, n+ ring at the default width and pitch, 0.5 um around a one-finger `diode_pw2nd_array` of 1 um by 3 um | A, C, WELL |
@@ -121,8 +124,8 @@ Each generator has a sample cell at a small size and one at the size the pad wil
 
 ## Open items
 
-`signoff/pending` lists everything that is not met yet, one row each, with its key and the reason. A row stays until the item it names is built and passes in its configuration, and a row under which nothing fails any more must be removed. Rows keyed by a configuration, such as `primitives:*` or `esd_pad:*`, are read by `signoff`, which still runs and prints the listed checks but reports them as open. Rows keyed `cosyguard:` are the project's own and name the cells, studies, benches, planted faults, views and documents still to come. `cosyguard:doc:design_review` stays until every row of the design review table in `doc/design_review.rst` names a test or run that exists in the repository.
+`signoff/pending` lists everything that is not met yet, one row each, with its key and the reason. A row stays until the item it names is built and passes in its configuration, and a row under which nothing fails any more must be removed. Rows keyed by a configuration, such as `esd_pad:*` or `wakeup_rx:*`, are read by `signoff`, which still runs and prints the listed checks but reports them as open. Rows keyed `cosyguard:` are the project's own and name the cells, studies, benches, planted faults, views and documents still to come. A `cosyguard:miss:` row holds a case that fails or waits for the part that will carry it, with its reason. `cosyguard:doc:design_review` stays until every row of the design review table in `doc/design_review.rst` names a test or run that exists in the repository.
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. It fails when any test or sign-off fails. It runs with an empty HOME, so it must not depend on anything in your home directory.
+`.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. It fails when any test or sign-off fails. It must pass with an empty HOME, so nothing in the build or the tests may depend on your home directory.
