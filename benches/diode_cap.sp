@@ -6,19 +6,14 @@ Vss vss 0 0
 Vpad pad 0 dc 0 ac 1
 
 .control
-set wr_singlescale
-let cmax = 0
-foreach bias 0 1.65 3.3
-  alter vpad dc = $bias
+let bias = 0
+foreach name pad0 pad165 pad330
+  alter vpad dc = bias
   ac lin 1 1e6 1e6
-  let c = abs(imag(i(vpad))) / (2 * pi * 1e6)
-  echo "pad at $bias V: $&c F"
-  if c > cmax
-    let cmax = c
-  end
+  let c = abs(imag(i(vpad))) / (2 * pi * 1e6) * 1e12
+  echo "cpad_pf_$name = $&c"
   destroy all
+  let bias = bias + 1.65
 end
-let cpair_pf = cmax * 1e12
-print cpair_pf
 .endc
 .end

@@ -87,4 +87,34 @@ test contacts-gds-missing {a missing GDS fails} -body {
     gds_cuts no_such_cell
 } -returnCodes error -match glob -result {*cannot read*}
 
+# Write a GDS with one metal1 box and no contact, and one that is not a GDS
+proc python_exe {} {
+    global env
+    expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}
+}
+
+test contacts-gds-no-cut {a GDS without diffusion contacts fails} -body {
+    set folder [makeDirectory cuts_case]
+    set gds [file join $folder plain.gds]
+    exec [python_exe] -c "import klayout.db as db
+layout = db.Layout()
+top = layout.create_cell('plain')
+top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000))
+layout.write('$gds')"
+    try {
+        exec [python_exe] [file join $root checks cuts.py] $gds
+    } finally {
+        removeDirectory cuts_case
+    }
+} -returnCodes error -match glob -result {*no diffusion contact*}
+
+test contacts-gds-garbled {a file that is not a GDS fails} -body {
+    set gds [makeFile "not a stream file" garbled.gds]
+    try {
+        exec [python_exe] [file join $root checks cuts.py] $gds
+    } finally {
+        removeFile garbled.gds
+    }
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests
