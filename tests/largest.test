@@ -21,11 +21,11 @@ proc run_case {name} {
 
 # Pick the largest whichever end it is at
 test largest-rising {largest at the last point} -body {
-    run_case largest_rising.log
+    run_case largest_rising.txt
 } -result "cpair_pf = 0.68\n# largest at pad330"
 
 test largest-falling {largest at the first point} -body {
-    run_case largest_falling.log
+    run_case largest_falling.txt
 } -result "cpair_pf = 0.75\n# largest at pad0"
 
 test largest-near {two values 1e-6 apart in both orders} -body {
@@ -36,15 +36,15 @@ test largest-near {two values 1e-6 apart in both orders} -body {
 
 # Fail on logs that cannot give the figure
 test largest-missing {a missing point fails} -body {
-    run_case largest_missing.log
+    run_case largest_missing.txt
 } -returnCodes error -match glob -result {*no cpad_pf_pad165*}
 
 test largest-garbled {a value that is not a number fails} -body {
-    run_case largest_garbled.log
+    run_case largest_garbled.txt
 } -returnCodes error -match glob -result {*not a number*}
 
 test largest-twice {a point printed twice fails} -body {
-    run_case largest_twice.log
+    run_case largest_twice.txt
 } -returnCodes error -match glob -result {*printed twice*}
 
 test largest-unexpected {a point that was not asked for fails} -body {
