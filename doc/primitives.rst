@@ -29,8 +29,8 @@ Clamp transistor
 ``nfet_g5v0d10v5`` fingers on shared source and drain stripes, with source
 stripes at both ends, and a body tap stripe stands between blocks. Each row
 sits in its own closed p+ ring. The gates of a row are strapped by contacted
-poly bars at both ends of the fingers, and the bars of all rows are joined on
-metal3. Drains run up on metal2 to a bus above each row and sources run down
+poly bars at both ends of the fingers, and both bars of every row are joined
+on a metal3 riser, so that no finger is driven through its poly alone. Drains run up on metal2 to a bus above each row and sources run down
 to a bus below it. The drain buses are joined on the left and the source buses
 on the right.
 

@@ -60,8 +60,8 @@ proc cosyguard::clamp_geometry {p} {
 }
 
 # Draw one row of blocks with its ring, its inner box starting at y0.
-# Returns the x spans of the drain and source straps, the row's outer ring box
-# and the x of the gate riser.
+# Returns the x spans of the drain and source straps, the row's outer ring
+# box, the gate bars, and the x and bar of the gate vias at the top and bottom.
 proc cosyguard::clamp_row {p y0} {
     variable licon
     variable licon_pitch
@@ -155,8 +155,21 @@ proc cosyguard::clamp_row {p y0} {
     }
 
     set ring [draw_guard_ring p thick [list 0 $y0 $inner_x $inner_y] $ring_width $body_pitch]
-    set riser [expr {$clamp_ring_gap + ($stripe - 300) / 2 / 5 * 5}]
-    return [list $drains $sources $ring $bars $riser]
+
+    # Take the gate up at the top bar over the first source stripe and at the
+    # bottom bar over the first drain stripe, where metal2 is free
+    set top_x [expr {$clamp_ring_gap + ($stripe - 300) / 2 / 5 * 5}]
+    set bottom_x [expr {$top_x + $pitch}]
+    return [list $drains $sources $ring $bars [list $top_x [lindex $bars 1] $bottom_x [lindex $bars 0]]]
+}
+
+# Stack via1, metal2 and via2 on a gate bar at x, centred on the bar
+proc cosyguard::gate_via {x bar} {
+    set yc [expr {([lindex $bar 0] + [lindex $bar 1]) / 2 / 5 * 5}]
+    rect via1 $x [expr {$yc - 150}] [expr {$x + 300}] [expr {$yc + 150}]
+    rect metal2 [expr {$x - 40}] [expr {$yc - 190}] [expr {$x + 340}] [expr {$yc + 190}]
+    rect via2 [expr {$x + 10}] [expr {$yc - 140}] [expr {$x + 290}] [expr {$yc + 140}]
+    return $yc
 }
 
 # Draw the clamp as cell -name: rows of blocks, each row in its own p+ ring
@@ -196,7 +209,7 @@ proc cosyguard::clamp_nfet {args} {
         rect metal2 $left [lindex $s_bus 0] [expr {$X1 + $gap + $bus_width}] [lindex $s_bus 1]
         lappend drain_buses $d_bus
         lappend source_buses $s_bus
-        lappend risers [list $riser [lindex $bars 1]]
+        lappend risers $riser
         set y0 [expr {$Y1 + 3 * $gap + 2 * $bus_width + $ring_width}]
     }
 
@@ -206,19 +219,18 @@ proc cosyguard::clamp_nfet {args} {
     set s_right [expr {$X1 + $gap + $bus_width}]
     rect metal2 [expr {$X1 + $gap}] [lindex $source_buses 0 0] $s_right [lindex $source_buses end 1]
 
-    # Join the gate bars of all rows on metal3 over the first source stripe
-    if {$rows > 1} {
-        foreach riser $risers {
-            lassign $riser x bar
-            set yc [expr {([lindex $bar 0] + [lindex $bar 1]) / 2 / 5 * 5}]
-            rect via1 $x [expr {$yc - 150}] [expr {$x + 300}] [expr {$yc + 150}]
-            rect metal2 [expr {$x - 40}] [expr {$yc - 190}] [expr {$x + 340}] [expr {$yc + 190}]
-            rect via2 [expr {$x + 10}] [expr {$yc - 140}] [expr {$x + 290}] [expr {$yc + 140}]
-        }
-        set low [expr {[lindex $risers 0 1 0] + 0}]
-        set high [expr {[lindex $risers end 1 1]}]
-        rect metal3 [expr {[lindex $risers 0 0] - 30}] $low [expr {[lindex $risers 0 0] + 330}] $high
+    # Join both gate bars of every row on a metal3 riser over the first
+    # source stripe, with a jog at each bottom bar
+    set riser [lindex $risers 0 0]
+    foreach row $risers {
+        lassign $row top_x top_bar bottom_x bottom_bar
+        gate_via $top_x $top_bar
+        set yc [gate_via $bottom_x $bottom_bar]
+        rect metal3 [expr {$riser - 30}] [expr {$yc - 190}] [expr {$bottom_x + 330}] [expr {$yc + 190}]
     }
+    set low [expr {([lindex $risers 0 3 0] + [lindex $risers 0 3 1]) / 2 / 5 * 5 - 190}]
+    set high [lindex $risers end 1 1]
+    rect metal3 [expr {$riser - 30}] $low [expr {$riser + 330}] $high
 
     set top_bar [lindex $risers end 1]
     pin D metal2 $d_left [lindex $drain_buses 0 0] [expr {$X0 - $gap}] [lindex $drain_buses end 1]

@@ -56,7 +56,7 @@ proc cosyguard::guard_ring_params {argv} {
 
 # Describe the allowed form of an inner box
 proc cosyguard::box_text {} {
-    return "four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 > x0 and y1 > y0"
+    return "four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 - x0 and y1 - y0 at least 0.3"
 }
 
 # Check an inner box of four lengths in um and return it in nm
@@ -71,7 +71,7 @@ proc cosyguard::check_box {cell name value} {
         lappend result $nm
     }
     lassign $result x0 y0 x1 y1
-    if {$x1 <= $x0 || $y1 <= $y0} { error $message }
+    if {$x1 - $x0 < 300 || $y1 - $y0 < 300} { error $message }
     return $result
 }
 

@@ -63,11 +63,11 @@ namespace eval ::cosyguard::test::params {
         }
     }
 
-    # Accept boxes at the coordinate limits and one grid step wide
+    # Accept boxes at the coordinate limits and at the smallest inner size
     foreach {box expected} {
         {0 0 2 2}                {0 0 2000 2000}
         {-5000 -5000 5000 5000}  {-5000000 -5000000 5000000 5000000}
-        {0 0 0.005 0.005}        {0 0 5 5}
+        {0 0 0.3 0.3}            {0 0 300 300}
     } {
         test guard_ring-box-[join $box ,] "guard_ring -box {$box} is accepted" -body {
             dict get [ring -box $box] box
@@ -75,8 +75,10 @@ namespace eval ::cosyguard::test::params {
     }
 
     # Reject boxes that are empty, inverted, short, long, off the grid or not numbers
-    set box_range {four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 > x0 and y1 > y0}
+    set box_range {four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 - x0 and y1 - y0 at least 0.3}
     foreach {name box} {
+        x-just-short     {0 0 0.295 0.3}
+        y-just-short     {0 0 0.3 0.295}
         x1-equal-x0      {0 0 0 2}
         x1-below-x0      {1 0 0 2}
         y1-equal-y0      {0 2 2 2}

@@ -1,0 +1,39 @@
+# Generators at the limits of their parameters, for Magic
+lappend auto_path [file join [file dirname [info script]] .. .. lib]
+package require cosyguard
+drc style drc(full)
+
+set cases {
+    {guard_ring -name ring_p_least -type p -box {0 0 0.3 0.3} -width 0.29 -pitch 0.34}
+    {guard_ring -name ring_n_least -type n -box {0 0 0.3 0.3} -width 0.29 -pitch 0.34}
+    {guard_ring -name ring_pt_least -type p -oxide thick -box {0 0 0.3 0.3} -width 0.29 -pitch 20}
+    {guard_ring -name ring_nt_least -type n -oxide thick -box {0 0 0.3 0.3} -width 0.29 -pitch 20}
+    {guard_ring -name ring_n_wide -type n -box {0 0 3 3} -width 20 -pitch 0.35}
+    {diode_pw2nd_array -name pw2nd_least -fingers 1 -width 0.5 -length 1 -finger_contacts 1 -bus_width 0.5}
+    {diode_pd2nw_array -name pd2nw_least -fingers 1 -width 0.5 -length 1 -ring_width 0.41 -ring_pitch 20 -bus_width 0.5}
+    {diode_pw2nd_array -name pw2nd_most -fingers 3 -width 10 -length 2 -spacing 2 -ring_width 5 -bus_width 50}
+    {diode_pd2nw_array -name pd2nw_most -fingers 3 -width 10 -length 2 -spacing 2 -ring_width 5 -finger_contacts 1}
+    {clamp_nfet -name clamp_least -fingers 2 -width 1 -length 0.5 -stripe 0.41 -bus_width 0.5}
+    {clamp_nfet -name clamp_long -fingers 2 -width 1 -length 10 -stripe 4 -drain_contacts 1 -source_contacts 1 -ring_width 5 -body_pitch 20}
+    {clamp_nfet -name clamp_most -fingers 2 -blocks 3 -rows 3 -width 26 -length 0.5 -bus_width 50}
+}
+
+# Draw each case and count its DRC errors
+foreach case $cases {
+    set name [lindex $case 2]
+    if {[catch {cosyguard::[lindex $case 0] {*}[lrange $case 1 end]} message]} {
+        puts "CASE $name: generator error: $message"
+        continue
+    }
+    load $name
+    select top cell
+    drc check
+    drc catchup
+    set count 0
+    set why [drc listall why]
+    foreach {rule boxes} $why { incr count [llength $boxes] }
+    puts "CASE $name: $count errors"
+    foreach {rule boxes} $why { puts "RULE $name: $rule ([llength $boxes])" }
+}
+puts "CASES DONE"
+quit -noprompt

@@ -101,7 +101,7 @@ The clamp draws `-fingers` gates in each block, `-blocks` blocks in each row and
 |---|---|---|---|
 | `-type` | p or n | required | p+ ring, or n+ ring in its own n-well |
 | `-oxide` | thin or thick | thin | taps for thin-oxide devices, or for the thick-oxide 5 V devices |
-| `-box` | four lengths x0 y0 x1 y1, each from -5000 to 5000 um, with x1 > x0 and y1 > y0 | required | inner edge of the ring |
+| `-box` | four lengths x0 y0 x1 y1, each from -5000 to 5000 um, with x1 - x0 and y1 - y0 at least 0.3 um | required | inner edge of the ring |
 | `-width` | 0.29 to 20 um | 0.41 | ring width |
 | `-pitch` | 0.34 to 20 um | 0.34 | contact pitch |
 
