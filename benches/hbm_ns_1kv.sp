@@ -12,8 +12,11 @@ Xdut pad core vdd 0 esd_pad
 * Loosen vntol and abstol and allow 100 iterations at a time point,
 * because the diodes' series resistance of about 4e-11 Ohm leaves ngspice
 * short of convergence at the default tolerances and the run stops with
-* "Timestep too small"
-.option vntol=1e-5 abstol=1e-6 itl4=100
+* "Timestep too small". vntol is 0.1 mV: at the volts that the rows judge,
+* reltol's 1e-3 sets the tolerance, and vntol binds only near 0 V. KLU
+* solves the extracted wiring network about twice as fast as ngspice's own
+* sparse solver on this path.
+.option klu vntol=1e-4 abstol=1e-6 itl4=100
 
 .control
 set num_threads=1

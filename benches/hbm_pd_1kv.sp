@@ -4,16 +4,22 @@
 Xhbm zap 0 hbm_network kv={kv} rise={rise}
 Vzap zap pad 0
 
-* Tie VDD to ground itself, because a 0 V source in its place made
-* runs stop with "Timestep too small"
+* Ground VDD, where the zap returns, and let VSS float on the rail load.
+* With the return node floating, KLU took minutes over a zap that takes
+* seconds here, and a 0 V source in place of the ground made runs stop
+* with "Timestep too small".
 Crail 0 vss 10p
 Xdut pad core 0 vss esd_pad
 
 * Loosen vntol and abstol and allow 100 iterations at a time point,
 * because the diodes' series resistance of about 4e-11 Ohm leaves ngspice
 * short of convergence at the default tolerances and the run stops with
-* "Timestep too small"
-.option vntol=1e-5 abstol=1e-6 itl4=100
+* "Timestep too small". vntol is 0.1 mV: at the volts that the rows judge,
+* reltol's 1e-3 sets the tolerance, and vntol binds only near 0 V, where
+* 10 uV took a zap from about 4 to 10 iterations a time point. KLU solves
+* the extracted wiring network several times faster than ngspice's own
+* sparse solver on this path.
+.option klu vntol=1e-4 abstol=1e-6 itl4=100
 
 .control
 set num_threads=1

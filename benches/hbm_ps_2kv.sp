@@ -12,8 +12,12 @@ Xdut pad core vdd 0 esd_pad
 * Loosen vntol and abstol and allow 100 iterations at a time point,
 * because the diodes' series resistance of about 4e-11 Ohm leaves ngspice
 * short of convergence at the default tolerances and the run stops with
-* "Timestep too small"
-.option vntol=1e-5 abstol=1e-6 itl4=100
+* "Timestep too small". vntol is 0.1 mV: at the volts that the rows judge,
+* reltol's 1e-3 sets the tolerance, and vntol binds only near 0 V, where
+* 10 uV took a zap from about 4 to 10 iterations a time point. KLU solves
+* the extracted wiring network several times faster than ngspice's own
+* sparse solver on this path.
+.option klu vntol=1e-4 abstol=1e-6 itl4=100
 
 .control
 set num_threads=1

@@ -8,17 +8,19 @@ namespace eval pad {
     # tt figure of the rc_clamp datasheet (extracted layout). Its only 2 kV
     # figure is the ss_hot peak, so the 2 kV rail is that. Each series
     # resistance is the port resistance of the pad's "rc" extraction
-    # (build/signoff/esd_pad.sim.hbm_ps_1kv, tt), read by a DC run of its
-    # resistors from the diode's terminals to PAD or CORE and to the clamp's
-    # drains or sources. It therefore holds the rail wiring, and wiring_ohm
-    # stays at 0 for that extraction.
+    # (build/extracted/esd_pad.spice of `signoff extract
+    # signoff/esd_pad.toml esd_pad`), read by solving its resistor network
+    # from the diode's terminals to PAD or CORE and to the clamp's drains or
+    # sources. It therefore holds the rail wiring, and wiring_ohm stays at 0
+    # for that extraction. DUP2 is two fingers of 0.5 um by 14 um: drawn as
+    # one finger of 28 um, Magic gave it 88.5 Ohm of well to its ring.
     variable limits {
         rail_1kv_v   {3.48   1.0   10.0   V    "clamp voltage at the 1 kV peak"}
         rail_2kv_v   {5.79   1.0   10.0   V    "clamp voltage at the 2 kV peak"}
         wiring_ohm   {0.0    0.0   5.0    Ohm  "rail wiring between the clamp and the diodes"}
         well_dup_ohm {3.31   0.0   50.0   Ohm  "DUP series resistance in the extraction"}
         well_ddn_ohm {2.26   0.0   50.0   Ohm  "DDN series resistance in the extraction"}
-        well_dup2_ohm {109.4 0.0   1000.0 Ohm  "DUP2 series resistance in the extraction"}
+        well_dup2_ohm {31.4  0.0   1000.0 Ohm  "DUP2 series resistance in the extraction"}
         well_ddn2_ohm {35.5  0.0   1000.0 Ohm  "DDN2 series resistance in the extraction"}
     }
 

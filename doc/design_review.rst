@@ -40,9 +40,8 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        (3.82 V at most). ``calc/trigger.tcl`` budgets the turn-on, and
        ``tests/trigger.test`` holds its rail peak against the bench. For the
        pad: the hbm_ps_1kv to hbm_nd_1kv and hbm_ps_2kv to hbm_nd_2kv benches
-       at both rises on all five corners, in ``signoff/zaps/esd_pad.toml``,
-       which CI does not run yet (see DR5); their rows stay open in
-       ``signoff/pending``.
+       at both rises on all five corners in ``signoff/esd_pad.toml``, whose
+       1 kV rows are met (5.77 V at most, ND at ss_hot).
    * - DR2. The power-up current includes the chain's own switching.
      - At ff_cold on a 10 us ramp the chain toggles at about 1.1 V on VDD, and
        GATE drops from 0.2 V within 15 ns. Through the clamp's 1 pF of
@@ -60,7 +59,8 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        a step of 1 ns at most, against the row powerup_clamp (7.32 uA at
        most), and ``calc/trigger.tcl`` with ``tests/trigger.test``, which
        prints the displacement share. Not covered yet: the powerup bench of
-       the pad (issue 14) and the crossing study (issue 8).
+       the whole pad, whose "rc" extraction is too slow for the ramp (a
+       listed miss), and the crossing study (issue 8).
    * - DR3. A closed latch-up ring can hide an opened device ring.
      - The ring_gap patch breaks the n+ ring of DUP. The closed p+ latch-up
        ring still surrounds DUP, so a check satisfied by any closed ring
@@ -93,8 +93,8 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        rc_clamp_hbm bench with its rows rc_clamp_hold_1kv,
        rc_clamp_releases_1kv and rc_clamp_rail_after_1kv, each at all five
        corners on the extracted layout, with ``tests/release.test`` for the
-       post step. The pad's path benches end at 0.6 us (a 'tool:' row) and
-       run outside CI (see DR5), so rc_clamp_hbm is what holds the release.
+       post step. The pad's path benches end at 0.6 us for their CPU cost
+       (a listed miss), so rc_clamp_hbm is what holds the release.
    * - DR5. The planned zap count does not fit in the CI time.
      - Signing off the pad needs about 80 zaps, plus 20 for every planted
        fault aimed at an HBM row. One schematic zap used 32 s of CPU, and a
@@ -107,12 +107,11 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        nodes, and CI must finish in 45 minutes on two cores. DR22 later made
        the 1 kV and 2 kV zaps separate benches and holds the 20 s zap before
        the receiver is drawn.
-     - The timed run of ``.ci/run`` on two cores in ``doc/esd_pad.rst``. A
-       zap on the pad's "rc" extraction takes about 70 s of CPU, over the
-       20 s budget, so the path benches run outside CI in
-       ``signoff/zaps/esd_pad.toml`` and their rows stay open in
-       ``signoff/pending`` until the clamp's extracted network shrinks
-       (issue 14).
+     - The timed run of ``.ci/run`` on two cores in ``doc/esd_pad.rst``. With
+       the KLU solver, a looser vntol and the ring contacts of the rail clamp
+       spaced out, a zap on the pad's "rc" extraction takes 5 to 7 s of CPU
+       on PS, PD and NS and about 22 s on ND, which is listed. The extracted
+       network holds about 1,200 nodes, not a few hundred.
    * - DR6. A gate on the HBM source misses an error in a bench's own network.
      - Suppose a pad deck defines its network locally and the resistor is
        typed as 15 kOhm. Only 67 mA reaches the pad and PS shows about 2.6 V.
@@ -127,7 +126,7 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        ``tests/hbm_source.test`` runs and compares with 1 kV / 1.5 kOhm,
        because signoff does not run a bench without a cell (a 'tool:' row in
        ``signoff/pending``). The ``hbm_*_current`` rows of the pad are met in
-       ``signoff/zaps/esd_pad.toml`` (0.652 to 0.684 A), outside CI (see DR5).
+       ``signoff/esd_pad.toml`` (0.652 to 0.683 A).
        Not covered yet: the patch that mistypes the resistor (issue 5).
    * - DR7. No finger current can be read from the extracted netlist.
      - All 150 clamp fingers sit on shared stripes of a single VDD net and a
@@ -208,8 +207,8 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
      - The tap stripes are drawn in the diode sample cells, which ``make``
        builds and ``signoff run signoff/primitives.toml`` checks. The spreading
        estimate is held against the extraction by the test named under DR16.
-       Not covered yet: the HBM path benches of the pad, read at CORE on the
-       "rc" extraction (issue 14).
+       The HBM path benches of the pad read CORE on the "rc" extraction in
+       ``signoff/esd_pad.toml``.
    * - R2-2. A single rise-time figure does not prove a 2 ns source.
      - Held for the plan as written. hbm_source simulates both networks, yet
        it reports one rise_ns and the row allows anything from 2 to 10 ns.
@@ -299,9 +298,9 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        other pairings and the ramp move to the crossing run, and the run
        time is budgeted from the first measurement on the extracted
        receiver.
-     - Not covered yet: the wake bench timed on the extracted receiver
-       (release 2), and the timed run of ``.ci/run`` on two cores
-       (issue 14).
+     - The timed run of ``.ci/run`` on two cores in ``doc/esd_pad.rst``.
+       Not covered yet: the wake bench timed on the extracted receiver
+       (release 2).
    * - DR15. A bias reference could pass its row only because the start-up
        path had not yet turned off.
      - When a 10 us ramp ends, a start-up path coupled through 100 fF still
@@ -352,8 +351,8 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
      - A second stage is added, RSER from PAD to CORE with small diodes at
        CORE, and the core-side figure is read at CORE. The worst case is
        simulated a second time with the kit's ngspice diode cards.
-     - The path benches of ``signoff/zaps/esd_pad.toml`` read CORE on the
-       "rc" extraction of the two-stage pad (outside CI, see DR5), and
+     - The path benches of ``signoff/esd_pad.toml`` read CORE on the
+       "rc" extraction of the two-stage pad, and
        ``benches/kit_diodes.tcl`` repeats the worst zap with the kit's ngspice
        diode cards; both figures are in ``doc/esd_pad.rst``.
    * - DR18. The series resistance of the second-stage diodes makes CORE a
@@ -369,13 +368,13 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        resistance must stay below one fifth of RSER. The hand calculation
        includes the divider, and a bench fails if a second-stage diode comes
        out of extraction without well resistance.
-     - The hbm_nd_1kv and hbm_ps_1kv benches of ``signoff/zaps/esd_pad.toml``
-       on the extracted pad (outside CI, see DR5), and the command bench
+     - The hbm_nd_1kv and hbm_ps_1kv benches of ``signoff/esd_pad.toml``
+       on the extracted pad, and the command bench
        ``wells`` with its row ``pad_second_stage_wells``, which fails when a
        second-stage diode extracts without its well resistance, and
-       ``calc/pad.tcl`` with ``tests/pad.test``, which solve the divider. Two
-       of its cases are listed misses: DUP2's extracted series resistance is
-       over a fifth of RSER at ss_hot, and the ND hand figure falls 20% short
+       ``calc/pad.tcl`` with ``tests/pad.test``, which solve the divider and
+       hold DUP2 (31.4 Ohm) and DDN2 (35.5 Ohm) under a fifth of RSER at
+       ss_hot. One case is a listed miss: the ND hand figure falls 20% short
        of the bench.
    * - DR19. A path bench that stops at 0.6 us cannot see an early release.
      - If the clamp lets go at 0.65 us at ss_hot, some 13 V remain on the
@@ -428,6 +427,6 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        names were changed to match, so an HBM fault costs ten zaps. Before
        the receiver is drawn, a single zap on the first extracted two-stage
        pad must take no more than 20 s. All stretch rows remain in CI.
-     - The 1 kV and 2 kV benches of the pad are separate, and the timed run
-       of ``.ci/run`` on two cores is in ``doc/esd_pad.rst``. The pad's zaps
-       do not fit the 20 s budget yet and run outside CI (see DR5).
+     - The 1 kV and 2 kV benches of the pad are separate and all run in CI,
+       and the timed run of ``.ci/run`` on two cores is in
+       ``doc/esd_pad.rst``. The ND zap is over the 20 s budget (see DR5).

@@ -50,7 +50,7 @@ The schematic is ``schematics/esd_pad.spice``.
      - ``res_high_po_5p73``, 7.7 um long, about 500 Ohm at tt
      - PAD to CORE
    * - DUP2
-     - ``diode_pd2nw_05v5``, one finger of 0.5 um by 28 um, 14 um2
+     - ``diode_pd2nw_05v5``, two fingers of 0.5 um by 14 um, 14 um2
      - anode CORE, cathode VDD
    * - DDN2
      - ``diode_pw2nd_05v5``, one finger of 0.5 um by 28 um, 14 um2
@@ -70,7 +70,7 @@ one metal3 strap, so that opening that strap opens every path from PAD and
 CORE to VDD. A p+ latch-up ring closes around DUP and DUP2. PAD runs on a
 12 um metal5 neck to the 10 um metal2 buses of DUP and DDN, with metal3 to
 metal5 stacked over each bus, and VDD and VSS run on 14 um or wider straps.
-The cell is 237 um by 283 um, 66920 um2, and passes signoff's DRC in Magic
+The cell is 238 um by 283 um, 67330 um2, and passes signoff's DRC in Magic
 and KLayout and LVS with sizes. It is extracted with wire resistance
 (``parasitics = "rc"``), which puts Magic's well resistance into each
 diode's well-side port. The command bench ``wells`` runs
@@ -90,18 +90,14 @@ give 0.897 pF at the price of 5.74 V on ND.
 Figures
 -------
 
-The HBM figures come from ``signoff sim signoff/zaps/esd_pad.toml BENCH``
-for each of the eight path benches, on the "rc" extraction of the pad at the
-five corners of the specification. These benches run outside CI, because a
-zap on this extraction takes about 70 s of CPU against the 20 s budget. The
-figure comes from ``signoff sim signoff/zaps/esd_pad.toml hbm_ps_1kv --corner
-tt`` on the first layout below, which took 179 s of CPU for its two zaps with
-the extraction included; the present layout carries the same clamp. Each path
-bench ends at 0.6 us, after the peak, because longer runs with signoff's
-diode cards stopped with "Timestep too small", and the rail clamp's own bench
-``rc_clamp_hbm`` holds the hold and the release to 4 us. Each figure is the
-worse of the 2 ns and the 10 ns rise, and V(PAD) is read against the same
-rail as CORE.
+The HBM figures come from ``signoff run signoff/esd_pad.toml``, whose eight
+path benches zap the "rc" extraction of the pad at the five corners of the
+specification. Each figure is the worse of the 2 ns and the 10 ns rise, and
+V(PAD) is read against the same rail as CORE. Each path bench ends at 0.6 us,
+after the peak and into the clamp's hold. The rail clamp's own bench
+``rc_clamp_hbm`` holds the hold and the single release to 4 us (see
+``doc/rc_clamp.rst``), because a 1.5 us zap of the pad costs more CPU time
+than CI holds (see Run time).
 
 .. list-table::
    :header-rows: 1
@@ -113,52 +109,106 @@ rail as CORE.
      - Peak V(PAD)
    * - hbm_1kv_ps, V(CORE) - V(VSS)
      - 6.5 V
-     - 5.51 V
+     - 5.28 V
      - ss_hot
-     - 7.17 V
+     - 7.18 V
    * - hbm_1kv_pd, V(CORE) - V(VDD)
      - 6.5 V
-     - 1.59 V
+     - 1.33 V
      - ss_cold
-     - 3.22 V
+     - 3.20 V
    * - hbm_1kv_ns, V(VSS) - V(CORE)
      - 6.5 V
      - 1.64 V
      - ss_cold
-     - 2.32 V
+     - 2.31 V
    * - hbm_1kv_nd, V(VDD) - V(CORE)
      - 6.5 V
-     - 5.74 V
+     - 5.77 V
      - ss_hot
-     - 6.46 V
+     - 6.49 V
    * - hbm_*_current, delivered peak at 1 kV
      - 0.600 to 0.733 A
-     - 0.652 to 0.684 A
+     - 0.652 to 0.683 A
      - all
      -
    * - hbm_2kv_ps (stretch)
      - 6.5 V
-     - 8.15 V
+     - 7.79 V
      - ff_hot
-     - 11.53 V
+     - 11.58 V
    * - hbm_2kv_pd (stretch)
      - 6.5 V
-     - 2.14 V
+     - 1.63 V
      - ss_cold
-     - 5.32 V
+     - 5.31 V
    * - hbm_2kv_ns (stretch)
      - 6.5 V
      - 2.41 V
      - ss_cold
-     - 3.67 V
+     - 3.68 V
    * - hbm_2kv_nd (stretch)
      - 6.5 V
-     - 9.00 V
+     - 9.02 V
      - ss_hot
-     - 10.32 V
+     - 10.34 V
 
 The 2 kV stretch rows are missed on PS and ND and are listed in
 ``signoff/pending``.
+
+Simulator settings
+------------------
+
+The extracted pad holds about 1,200 nodes and 6,700 resistors, most of them
+in the clamp's wiring. Every path bench sets ``vntol`` to 0.1 mV, ``abstol``
+to 1 uA and ``itl4`` to 100, because the diodes of signoff's model set carry
+almost no series resistance and the default tolerances end in "Timestep too
+small". At the volts that the rows judge, ``reltol`` sets the tolerance, and
+``vntol`` binds only near 0 V. The PS, PD and NS benches use the KLU solver.
+KLU is quick only when the node to which the zap returns is the ground of
+the deck, so PS and NS ground VSS, PD grounds VDD, and the floating rail
+carries the 10 pF load. ND uses ngspice's own solver, because KLU was no
+faster there with VSS grounded and took minutes with VDD grounded. The
+contacts of the clamp's body taps and of the rail clamp's latch-up rings
+are spaced 1.7 um apart, because each cut is a node of the extraction.
+
+Both settings were compared on the present layout at tt, 1 kV, in copies of
+the run folders of ``signoff run signoff/esd_pad.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path and setting
+     - V(CORE), 2 ns
+     - V(PAD), 2 ns
+     - Peak current
+   * - PS, KLU and vntol 0.1 mV
+     - 5.0427 V
+     - 6.9510 V
+     - 0.6768 A
+   * - PS, own solver and vntol 10 uV
+     - 5.0438 V
+     - 6.9520 V
+     - 0.6768 A
+   * - PD, KLU, VDD grounded
+     - 1.1610 V
+     - 3.0768 V
+     - 0.6811 A
+   * - PD, own solver, VSS grounded
+     - 1.1610 V
+     - 3.0769 V
+     - 0.6812 A
+   * - ND, KLU, VSS grounded
+     - 5.5214 V
+     - 6.2275 V
+     - 0.6797 A
+   * - ND, own solver, VSS grounded
+     - 5.5208 V
+     - 6.2281 V
+     - 0.6797 A
+
+The figures agree within 0.1%. The PS pair was run before the ring contacts
+were spaced out, and the others after.
 
 Second simulation with the kit's diode cards
 --------------------------------------------
@@ -168,8 +218,9 @@ resistance, while the kit's ngspice cards give 981 Ohm um2 (pw2nd) and
 600 Ohm um2 (pd2nw) over the area. ``tclsh benches/kit_diodes.tcl RUN_FOLDER``
 repeats a finished zap on the same extracted netlist with every diode on the
 kit's card. It was run on the two worst 1 kV cases, the folders
-``build/signoff/esd_pad.sim.hbm_nd_1kv/spec/hbm_nd_1kv/ss_hot`` and
-``build/signoff/esd_pad.sim.hbm_ps_1kv/spec/hbm_ps_1kv/ss_hot``.
+``build/signoff/esd_pad/spec/hbm_nd_1kv/ss_hot`` and
+``build/signoff/esd_pad/spec/hbm_ps_1kv/ss_hot`` of ``signoff run
+signoff/esd_pad.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -180,17 +231,17 @@ kit's card. It was run on the two worst 1 kV cases, the folders
      - V(PAD), signoff's cards
      - V(PAD), kit's cards
    * - hbm_nd_1kv at ss_hot
-     - 5.74 V
-     - 6.34 V
-     - 6.46 V
-     - 9.05 V
+     - 5.77 V
+     - 6.35 V
+     - 6.49 V
+     - 9.06 V
    * - hbm_ps_1kv at ss_hot
-     - 5.51 V
-     - 6.01 V
-     - 7.17 V
-     - 8.73 V
+     - 5.28 V
+     - 5.65 V
+     - 7.18 V
+     - 8.75 V
 
-CORE stays under 6.5 V with the kit's cards, with 0.16 V to spare on ND. The
+CORE stays under 6.5 V with the kit's cards, with 0.15 V to spare on ND. The
 primary diodes' own resistance lifts PAD by 1.6 to 2.6 V, and the second
 stage passes about a quarter of it to CORE.
 
@@ -233,25 +284,36 @@ sits one such diode drop beyond the rail. ``tclsh calc/pad.tcl`` solves
 V(PAD), V(CORE) and the second-stage current at the zap peak for PS and ND,
 with the diodes' series resistance taken once from the pad's "rc" extraction
 and once from the kit's cards. With the 3.48 V rail of ``rc_clamp`` alone it
-gives 4.79 V on PS and 4.41 V on ND at tt, against the benches' 5.27 V and
-5.49 V. PS agrees within 10%. ND falls 20% short, because the clamp inside the
+gives 4.52 V on PS and 4.41 V on ND at tt, against the benches' 5.06 V and
+5.52 V. PS agrees within 11%. ND falls 20% short, because the clamp inside the
 extracted pad holds the rail about 0.5 to 1.1 V higher at the peak than the
-clamp alone, and the miss is listed in ``signoff/pending``. The calculation
-also finds DUP2's series resistance in the extraction at 109 Ohm, over a
-fifth of RSER at ss_hot (89 Ohm), because DUP2 sits in its own n-well with its
-tap on the far side of DUP's; that miss is listed too.
+clamp alone, and the miss is listed in ``signoff/pending``. The series
+resistances come from solving the resistor network of
+``build/extracted/esd_pad.spice`` (``signoff extract signoff/esd_pad.toml
+esd_pad``) between each diode's terminals and PAD or CORE and the clamp's
+drains or sources. DUP2 has 31.4 Ohm and DDN2 35.5 Ohm, under a fifth of
+RSER at ss_hot (89 Ohm). DUP2 is drawn as two fingers of 14 um, because as
+one finger of 28 um Magic gave it 88.5 Ohm of well between the finger and
+its ring.
 
-The power-up and hot-plug rows are run on ``rc_clamp`` alone for now (see
-``doc/rc_clamp.rst``); the whole pad is listed in ``signoff/pending``.
+DUP2 has an n-well and n+ ring of its own beside DUP's, inside the same p+
+latch-up ring, and its ring is joined to DUP's on metal2 ahead of the one VDD
+strap. The pad's plan puts DUP2 in DUP's own n-well, which needs a diode
+generator that draws two anode groups in one well; that is listed in
+``signoff/pending``.
+
+The power-up and hot-plug rows are run on ``rc_clamp`` alone (see
+``doc/rc_clamp.rst``). On the pad's "rc" extraction the first 0.5 us of the
+power-up ramp took 158 s of CPU, so a whole run does not fit CI, and the
+whole pad is listed in ``signoff/pending``.
 
 Run time
 --------
 
-``.ci/run`` on a clean clone of commit bbfbb2e, with HOME empty and limited
-to two cores by ``taskset -c 0,1``, took 6 min 50 s of wall time and 10 min
-45 s of CPU, within the 45 minutes that CI allows on two cores. It builds
-every cell, runs the test suite (953 cases) and signs off both
-configurations. The eight path benches of the pad are not part of it. One
-zap on the pad's "rc" extraction takes about 70 s of CPU, and the 80 zaps of
-a whole sign-off of the pad would add about 95 CPU minutes, so the budget
-holds them only once the clamp's extracted network shrinks.
+``signoff run signoff/esd_pad.toml`` on two cores (``taskset -c 0,1``)
+took 10 min 21 s of wall time and 19 min 51 s of CPU, with all eight path
+benches at the five corners, 40 runs of two zaps each. The runs of two zaps
+took, summed over the five corners, 72 s on hbm_ps_1kv, 68 s on hbm_pd_1kv,
+53 s on hbm_ns_1kv and 226 s on hbm_nd_1kv, with two runs sharing the two
+cores, so a zap takes about 5 to 7 s of CPU on PS, PD and NS and about 22 s
+on ND, against the 20 s budget. The ND path is listed in ``signoff/pending``.

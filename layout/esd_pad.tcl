@@ -88,7 +88,7 @@ proc esd_pad::draw {} {
     set bus_um [expr {$bus / 1000.0}]
     cosyguard::diode_pd2nw_array -name esd_pad_dup -fingers 10 -width 0.85 -length 30 -ring_width 0.75 -bus_width $bus_um
     cosyguard::diode_pw2nd_array -name esd_pad_ddn -fingers 10 -width 0.85 -length 30 -ring_width 0.75 -bus_width $bus_um
-    cosyguard::diode_pd2nw_array -name esd_pad_dup2 -fingers 1 -width 0.5 -length 28
+    cosyguard::diode_pd2nw_array -name esd_pad_dup2 -fingers 2 -width 0.5 -length 14
     cosyguard::diode_pw2nd_array -name esd_pad_ddn2 -fingers 1 -width 0.5 -length 28
     cosyguard::fresh_cell esd_pad_rser
     sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] {l 7.7}]

@@ -117,10 +117,13 @@ proc rc_clamp::bridge {net x y} {
 
 # Draw the whole cell
 proc rc_clamp::draw {} {
-    # Build the clamp and the other transistors with the project's generators
+    # Build the clamp and the other transistors with the project's generators.
+    # Body taps and rings carry no zap current, so their cuts sit 1.7 um
+    # apart: each cut is a node of the pad's "rc" extraction, and at 0.34 um
+    # they nearly doubled the CPU time of a zap.
     set bus 14000
     cosyguard::clamp_nfet -name rc_clamp_mclamp -fingers 8 -blocks 8 -rows 2 -width 23.5 -length 1 \
-        -bus_width [expr {$bus / 1000.0}]
+        -bus_width [expr {$bus / 1000.0}] -body_pitch 1.7
     set arrays {
         mp3  p 60 20  0.5 4
         mpl  p 2  0.5 20  2
@@ -140,7 +143,7 @@ proc rc_clamp::draw {} {
     set gate_end [dict create]
     foreach {device type fingers width length bus_width} $arrays {
         cosyguard::mos_array -name rc_clamp_$device -type $type -fingers $fingers -width $width \
-            -length $length -bus_width $bus_width
+            -length $length -bus_width $bus_width -ring_pitch 1.7
         select top cell
         dict set boxes $device [lmap value [box values] {expr {$value * 5}}]
         select clear
@@ -246,9 +249,9 @@ proc rc_clamp::draw {} {
     set ckick_at [list 50000 [lindex $ctrig_at 1]]
 
     # Draw the latch-up rings
-    cosyguard::guard_ring -name rc_clamp_ring_vdd -type p -oxide thick -box [rc_clamp::ring_um $a_box] -width [expr {$ring_a / 1000.0}]
-    cosyguard::guard_ring -name rc_clamp_ring_vpk -type p -oxide thick -box [rc_clamp::ring_um $b_box]
-    cosyguard::guard_ring -name rc_clamp_ring_res -type p -oxide thick -box [rc_clamp::ring_um $c_box]
+    cosyguard::guard_ring -name rc_clamp_ring_vdd -type p -oxide thick -box [rc_clamp::ring_um $a_box] -width [expr {$ring_a / 1000.0}] -pitch 1.7
+    cosyguard::guard_ring -name rc_clamp_ring_vpk -type p -oxide thick -box [rc_clamp::ring_um $b_box] -pitch 1.7
+    cosyguard::guard_ring -name rc_clamp_ring_res -type p -oxide thick -box [rc_clamp::ring_um $c_box] -pitch 1.7
 
     # Place every cell in the top cell
     cosyguard::fresh_cell rc_clamp

@@ -31,7 +31,7 @@ make test
 
 `make test` builds first, then runs the tcltest suite with `tclsh tests/all.tcl` and `signoff run` on every configuration in `signoff/`. The suite prints each test file as it runs it and ends with a line of the form `N passed, N failed`. The configuration `signoff/primitives.toml` checks the fourteen sample cells with DRC in Magic and KLayout, LVS with device sizes against the schematics in `schematics/`, and extraction. It also runs two benches on the pad-size cells, `benches/diode_cap.sp` for the capacitance of the diode pair and `benches/clamp_leak.sp` for the off-current of the clamp, against its own rows. Its report is written to `build/signoff/primitives/report.json`. A whole sign-off run takes minutes.
 
-The configuration `signoff/esd_pad.toml` includes the pad's specification table and checks the rail clamp `rc_clamp` with DRC, LVS and extraction, and with three benches on its extracted netlist at the five corners. `benches/rc_clamp_hbm.sp` zaps the rail through the shared network `benches/hbm_network.sp` at 1 kV and 2 kV and both rises, and `benches/release.tcl` reads the hold and the releases from the waveforms. `benches/powerup.sp` ramps the supply in 10 us, and `benches/hotplug.sp` steps it in 100 ns. It also checks the pad `esd_pad` with DRC, LVS and an extraction with wire resistance, and runs `benches/leakage.sp` and `benches/pad_cap.sp` on it. The eight HBM path benches of the pad, `benches/hbm_ps_1kv.sp` to `benches/hbm_nd_2kv.sp` with the post step `benches/zap_peak.tcl`, cost more CPU than CI holds, so they sit in `signoff/zaps/esd_pad.toml`, which CI does not run. Run one of them with `signoff sim signoff/zaps/esd_pad.toml hbm_ps_1kv`. `tclsh calc/pad.tcl` solves the divider of CORE between PAD and the rail at the zap peak. `tclsh benches/kit_diodes.tcl RUN_FOLDER` repeats a finished zap with the kit's ngspice diode cards, which carry the diodes' series resistance. Rows that are not met or not run in CI stay open in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. `doc/esd_pad.rst` is the pad's datasheet. The bench `benches/hbm_source.sp` drives the network into a short, and because signoff does not run a bench that instantiates no cell, `tests/hbm_source.test` runs it in ngspice and holds its figures to the rows. `doc/rc_clamp.rst` is the clamp's datasheet.
+The configuration `signoff/esd_pad.toml` includes the pad's specification table and checks the rail clamp `rc_clamp` with DRC, LVS and extraction, and with three benches on its extracted netlist at the five corners. `benches/rc_clamp_hbm.sp` zaps the rail through the shared network `benches/hbm_network.sp` at 1 kV and 2 kV and both rises, and `benches/release.tcl` reads the hold and the releases from the waveforms. `benches/powerup.sp` ramps the supply in 10 us, and `benches/hotplug.sp` steps it in 100 ns. It also checks the pad `esd_pad` with DRC, LVS and an extraction with wire resistance, and runs `benches/leakage.sp`, `benches/pad_cap.sp` and the eight HBM path benches `benches/hbm_ps_1kv.sp` to `benches/hbm_nd_2kv.sp`, with the post step `benches/zap_peak.tcl`, on it. Run one of them with `signoff sim signoff/esd_pad.toml hbm_ps_1kv`. `tclsh calc/pad.tcl` solves the divider of CORE between PAD and the rail at the zap peak. `tclsh benches/kit_diodes.tcl RUN_FOLDER` repeats a finished zap with the kit's ngspice diode cards, which carry the diodes' series resistance. Rows that are not met or not run in CI stay open in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. `doc/esd_pad.rst` is the pad's datasheet. The bench `benches/hbm_source.sp` drives the network into a short, and because signoff does not run a bench that instantiates no cell, `tests/hbm_source.test` runs it in ngspice and holds its figures to the rows. `doc/rc_clamp.rst` is the clamp's datasheet.
 
 The hand calculation `calc/trigger.tcl` sizes the clamp and its trigger from the HBM level, the 6.5 V limit, the 10 pF rail and the 10 us ramp, reading the kit's model files, and prints the figures that the benches measure. Run it as `tclsh calc/trigger.tcl`. `tests/trigger.test` holds it against the benches and the extracted resistor.
 
