@@ -14,10 +14,11 @@ Xdut pad core vdd 0 esd_pad
 * short of convergence at the default tolerances and the run stops with
 * "Timestep too small". vntol is 0.1 mV: at the volts that the rows judge,
 * reltol's 1e-3 sets the tolerance, and vntol binds only near 0 V, where
-* 10 uV took a zap from about 4 to 10 iterations a time point. KLU solves
-* the extracted wiring network several times faster than ngspice's own
-* sparse solver on this path.
-.option klu vntol=1e-4 abstol=1e-6 itl4=100
+* 10 uV took a zap from about 4 to 10 iterations a time point. KLU is left
+* out, although it is twice as fast here, because on a pad with a planted
+* fault (a narrow clamp, or DUP cut from VDD) it took 2 to 15 minutes a
+* zap, where ngspice's own sparse solver takes about one.
+.option vntol=1e-4 abstol=1e-6 itl4=100
 
 .control
 set num_threads=1

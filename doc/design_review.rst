@@ -71,8 +71,15 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
      - Only the innermost tap ring of the device's own well type can enclose
        it, and that ring must be closed. Rings further out do not count. A
        ring-shaped tap without a hole is reported as unenclosed.
-     - Not covered yet: the ring check with its nested-ring cases and the
-       ring_gap fault (issue 5).
+     - ``checks/rings.py``, run by the command bench ``rings`` of
+       ``signoff/esd_pad.toml`` on the built pad and rail clamp for the row
+       ring_closure, with ``tests/rings.test``: nested rings where only the
+       inner one is open, of the same and of the other type
+       (rings-nest-nfet-same, rings-nest-pd2nw-same, rings-nest-pd2nw-other,
+       rings-nest-pw2nd-other), a pw2nd diode inside only an n+ ring
+       (rings-pw2nd-n-ring), and the built pad with one DUP ring opened
+       inside its closed latch-up ring (rings-pad-ring-gap); and the
+       ring_gap fault in ``signoff/esd_pad.toml``.
    * - DR4. An RC trigger without feedback turns the clamp off too early, and
        the run aborts.
      - At ss_hot with low passives the trigger RC is 0.65 us, and the clamp
@@ -126,8 +133,10 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        ``tests/hbm_source.test`` runs and compares with 1 kV / 1.5 kOhm,
        because signoff does not run a bench without a cell (a 'tool:' row in
        ``signoff/pending``). The ``hbm_*_current`` rows of the pad are met in
-       ``signoff/esd_pad.toml`` (0.652 to 0.683 A).
-       Not covered yet: the patch that mistypes the resistor (issue 5).
+       ``signoff/esd_pad.toml`` (0.652 to 0.683 A). The patch
+       ``tests/faults/hbm_network_15k.patch`` types the network's resistor as
+       15 kOhm, and the four faults hbm_network_15k_ps to hbm_network_15k_nd
+       of ``signoff/esd_pad.toml`` must fail the four hbm_*_current rows.
    * - DR7. No finger current can be read from the extracted netlist.
      - All 150 clamp fingers sit on shared stripes of a single VDD net and a
        single VSS net. Extraction assigns its own numbers to the net pieces
@@ -402,11 +411,14 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
      - high
      - The feedback provides hysteresis and nothing more. Release happens
        once TRIG rises above an upper threshold set at 77% of the rail or
-       higher, which gives a hold of 1.45 RC or longer. The patch reduces
-       CTRIG by 100 with RTRIG left alone, and states this.
+       higher, which gives a hold of 1.45 RC or longer. The plan had the
+       patch reduce CTRIG by 100 with RTRIG left alone. The planted patch
+       cuts each of RTRIG and CTRIG to about a tenth, as the issue that
+       planted it asks, and states this.
      - The trigger of rc_clamp releases on the RC timer, supplied from its
-       held supply VPK, and the rc_clamp_hbm rows hold it. Not covered yet:
-       the trigger_rc_hundredth fault on hbm_1kv_ps (issue 5).
+       held supply VPK, and the rc_clamp_hbm rows hold it. The
+       trigger_rc_hundredth fault of ``signoff/esd_pad.toml`` must fail
+       hbm_1kv_ps.
    * - DR21. No bench passed 915 MHz through RSER.
      - With RSER at 500 Ohm, any CORE load over 0.17 pF brings the pole
        under 1.83 GHz, and more than 20% of the detector's step is lost at

@@ -307,6 +307,51 @@ The power-up and hot-plug rows are run on ``rc_clamp`` alone (see
 power-up ramp took 158 s of CPU, so a whole run does not fit CI, and the
 whole pad is listed in ``signoff/pending``.
 
+Guard rings and planted faults
+------------------------------
+
+The command bench ``rings`` runs ``checks/rings.py`` on the built pad and
+rail clamp and feeds the row ring_closure. Every diode finger and transistor
+lies in a hole of its nearest tap region of its own type, so the row is met
+with 0 unenclosed devices. The check also holds the 12 pd2nw, 11 pw2nd,
+148 nfet and 74 pfet devices of the extracted pad against the gates and
+fingers it judged.
+
+``signoff/esd_pad.toml`` plants the patches of ``tests/faults/`` in a copy
+of the project. In the run of ``signoff run signoff/esd_pad.toml`` on the
+committed faults, each was caught by the check it names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Check
+     - Figure on the faulted pad
+   * - clamp_w_tenth
+     - hbm_1kv_ps
+     - 9.79 to 12.66 V at CORE
+   * - trigger_rc_hundredth
+     - hbm_1kv_ps
+     - 5.34 to 9.03 V at CORE, 3 corners over 6.5 V
+   * - vdd_diode_strap_open
+     - lvs
+     - netgen finds VDD without pd2nw cathodes
+   * - ring_gap
+     - ring_closure
+     - 1 unenclosed device
+   * - ring_spacing_cut
+     - drc
+     - difftap.3 in KLayout, diff/tap.3 in Magic
+   * - hbm_network_15k (four entries)
+     - hbm_ps_current to hbm_nd_current
+     - 0.116 to 0.118 A delivered
+
+The second entry of vdd_diode_strap_open, which must fail hbm_1kv_ps, sits in
+``signoff/slow/esd_pad.toml`` outside CI. With DUP cut from VDD a PS zap
+takes 2.5 to 4 minutes of CPU a corner, and CORE reached 10.85 to 14.65 V at
+the four corners that finished before the run was stopped. It is listed in
+``signoff/pending``.
+
 Run time
 --------
 
