@@ -147,9 +147,13 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        each finger's source connection in ``$SIGNOFF_NETLIST``, runs the PS
        zap, and requires the finger currents to sum to the VSS current within
        1%.
-     - Not covered yet: the fingers bench with its cases of a three-finger
-       netlist with unequal currents in both orders, an empty netlist and a
-       garbled one (issue 6).
+     - ``benches/fingers.tcl``, the command bench ``fingers`` of
+       ``signoff/esd_pad.toml`` at all five corners for the stretch row
+       finger_spread, with ``tests/fingers.test``: a three-finger netlist
+       with unequal currents in both orders (fingers-spread-largest-first,
+       fingers-spread-largest-last), the sum
+       just inside and just past 1%, an empty and a garbled netlist, no
+       finger, and a finger with no VSS terminal.
    * - DR8. The zap-metal check shared the current equally among the fingers.
      - On a 10-finger clamp a 0.70 um strap gets 10.5 um/A for an equal share
        of 66.7 mA and passes. The stretch row tolerates a 20% spread, under

@@ -307,6 +307,22 @@ The power-up and hot-plug rows are run on ``rc_clamp`` alone (see
 power-up ramp took 158 s of CPU, so a whole run does not fit CI, and the
 whole pad is listed in ``signoff/pending``.
 
+Finger currents
+---------------
+
+The command bench ``fingers`` (``benches/fingers.tcl``) moves the source of
+each of the clamp's 128 fingers in the extracted netlist behind a 0 V
+source, zaps PS at 1 kV at both rises to 60 ns, checks at the peak of the
+clamp current that the fingers sum to the current into VSS within 1%, and
+prints the spread (largest less smallest over the mean) of the worse rise.
+On the extracted pad the spread is 15.7% at ss_hot to 19.3% at ff_cold,
+under the 20% of the stretch row finger_spread, and the largest finger
+carries 0.87% of the clamp current at most (figures of the bench run by
+hand on signoff's extraction at each corner). The two rises give spreads
+within 0.2 points of each other, so on this layout the spread comes from the
+wiring, and the uneven turn-on under slow edges that the dissertation finds
+in its multi-finger study (sections 3.3 and 3.4) does not show.
+
 Guard rings and planted faults
 ------------------------------
 
