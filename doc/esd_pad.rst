@@ -379,9 +379,10 @@ took, summed over the five corners, 72 s on hbm_ps_1kv, 68 s on hbm_pd_1kv,
 cores, so a zap takes about 5 to 7 s of CPU on PS, PD and NS and about 22 s
 on ND, against the 20 s budget. The ND path is listed in ``signoff/pending``.
 
-``.ci/run`` on a clean clone of commit bde4f5c, with HOME empty and limited
-to two cores by ``taskset -c 0,1``, took 14 min 49 s of wall time and 27 min
-17 s of CPU, within the 45 minutes that CI allows on two cores. It builds
-every cell, runs the test suite (954 cases passed, none failed, three listed
-misses) and signs off both configurations, with the pad's eight path
-benches at the five corners.
+``.ci/run`` on a clean clone of commit e61d6bc, with HOME empty and limited
+to two cores by ``taskset -c 0,1``, took 28 min 51 s of wall time and 52 min
+24 s of CPU, within the 45 minutes that CI allows on two cores. It builds
+every cell, runs the test suite (1050 cases passed, none failed, three
+listed misses) and signs off both configurations, with the pad's eight path
+benches and the fingers bench at the five corners and nine planted faults,
+which took 839 s of the run and were all caught.
