@@ -9,11 +9,12 @@ namespace eval pad {
     # figure is the ss_hot peak, so the 2 kV rail is that. Each series
     # resistance is the port resistance of the pad's "rc" extraction
     # (build/extracted/esd_pad.spice of `signoff extract
-    # signoff/esd_pad.toml esd_pad`), read by solving its resistor network
-    # from the diode's terminals to PAD or CORE and to the clamp's drains or
-    # sources. It therefore holds the rail wiring, and wiring_ohm stays at 0
-    # for that extraction. DUP2 is two fingers of 0.5 um by 14 um: drawn as
-    # one finger of 28 um, Magic gave it 88.5 Ohm of well to its ring.
+    # signoff/esd_pad.toml esd_pad`), read by a one-off solve of its resistor
+    # network, which is not kept in the tree, from the diode's terminals to
+    # PAD or CORE and to the clamp's drains or sources. It therefore holds
+    # the rail wiring, and wiring_ohm stays at 0 for that extraction. DUP2
+    # is two fingers of 0.5 um by 14 um: drawn as one finger of 28 um, Magic
+    # gave it 88.5 Ohm of well to its ring.
     variable limits {
         rail_1kv_v   {3.48   1.0   10.0   V    "clamp voltage at the 1 kV peak"}
         rail_2kv_v   {5.79   1.0   10.0   V    "clamp voltage at the 2 kV peak"}

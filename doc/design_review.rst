@@ -41,7 +41,8 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        ``tests/trigger.test`` holds its rail peak against the bench. For the
        pad: the hbm_ps_1kv to hbm_nd_1kv and hbm_ps_2kv to hbm_nd_2kv benches
        at both rises on all five corners in ``signoff/esd_pad.toml``, whose
-       1 kV rows are met (5.77 V at most, ND at ss_hot).
+       1 kV rows are met (5.77 V at most, ND at ss_hot, in the CI run of
+       commit e61d6bc).
    * - DR2. The power-up current includes the chain's own switching.
      - At ff_cold on a 10 us ramp the chain toggles at about 1.1 V on VDD, and
        GATE drops from 0.2 V within 15 ns. Through the clamp's 1 pF of
@@ -115,10 +116,11 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        the 1 kV and 2 kV zaps separate benches and holds the 20 s zap before
        the receiver is drawn.
      - The timed run of ``.ci/run`` on two cores in ``doc/esd_pad.rst``. With
-       the KLU solver, a looser vntol and the ring contacts of the rail clamp
-       spaced out, a zap on the pad's "rc" extraction takes 5 to 7 s of CPU
-       on PS, PD and NS and about 22 s on ND, which is listed. The extracted
-       network holds about 1,200 nodes, not a few hundred.
+       the KLU solver on most paths, a looser vntol and the ring contacts of
+       the rail clamp spaced out, a zap on the pad's "rc" extraction took 3 to
+       19 s in that run, but 22 s on ND in an earlier run, so the budget is
+       listed. The extracted network holds about 1,200 nodes, not a few
+       hundred.
    * - DR6. A gate on the HBM source misses an error in a bench's own network.
      - Suppose a pad deck defines its network locally and the resistor is
        typed as 15 kOhm. Only 67 mA reaches the pad and PS shows about 2.6 V.
@@ -133,7 +135,7 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        ``tests/hbm_source.test`` runs and compares with 1 kV / 1.5 kOhm,
        because signoff does not run a bench without a cell (a 'tool:' row in
        ``signoff/pending``). The ``hbm_*_current`` rows of the pad are met in
-       ``signoff/esd_pad.toml`` (0.652 to 0.683 A). The patch
+       ``signoff/esd_pad.toml`` (0.652 to 0.684 A). The patch
        ``tests/faults/hbm_network_15k.patch`` types the network's resistor as
        15 kOhm, and the four faults hbm_network_15k_ps to hbm_network_15k_nd
        of ``signoff/esd_pad.toml`` must fail the four hbm_*_current rows.
@@ -417,8 +419,8 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        once TRIG rises above an upper threshold set at 77% of the rail or
        higher, which gives a hold of 1.45 RC or longer. The plan had the
        patch reduce CTRIG by 100 with RTRIG left alone. The planted patch
-       cuts each of RTRIG and CTRIG to about a tenth, as the issue that
-       planted it asks, and states this.
+       cuts each of RTRIG and CTRIG to about a tenth, as the faults issue
+       asks, and states this.
      - The trigger of rc_clamp releases on the RC timer, supplied from its
        held supply VPK, and the rc_clamp_hbm rows hold it. The
        trigger_rc_hundredth fault of ``signoff/esd_pad.toml`` must fail
@@ -445,4 +447,5 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
        pad must take no more than 20 s. All stretch rows remain in CI.
      - The 1 kV and 2 kV benches of the pad are separate and all run in CI,
        and the timed run of ``.ci/run`` on two cores is in
-       ``doc/esd_pad.rst``. The ND zap is over the 20 s budget (see DR5).
+       ``doc/esd_pad.rst``. The 20 s budget is not held in every run (see
+       DR5).

@@ -90,8 +90,9 @@ give 0.897 pF at the price of 5.74 V on ND.
 Figures
 -------
 
-The HBM figures come from ``signoff run signoff/esd_pad.toml``, whose eight
-path benches zap the "rc" extraction of the pad at the five corners of the
+The HBM figures come from the CI run of commit e61d6bc (``.ci/run``, which
+runs ``signoff run signoff/esd_pad.toml``), whose eight path benches zap the
+"rc" extraction of the pad at the five corners of the
 specification. Each figure is the worse of the 2 ns and the 10 ns rise, and
 V(PAD) is read against the same rail as CORE. Each path bench ends at 0.6 us,
 after the peak and into the clamp's hold. The rail clamp's own bench
@@ -126,17 +127,17 @@ than CI holds (see Run time).
      - 6.5 V
      - 5.77 V
      - ss_hot
-     - 6.49 V
+     - 6.50 V
    * - hbm_*_current, delivered peak at 1 kV
      - 0.600 to 0.733 A
-     - 0.652 to 0.683 A
+     - 0.652 to 0.684 A
      - all
      -
    * - hbm_2kv_ps (stretch)
      - 6.5 V
      - 7.79 V
      - ff_hot
-     - 11.58 V
+     - 11.57 V
    * - hbm_2kv_pd (stretch)
      - 6.5 V
      - 1.63 V
@@ -146,7 +147,7 @@ than CI holds (see Run time).
      - 6.5 V
      - 2.41 V
      - ss_cold
-     - 3.68 V
+     - 3.67 V
    * - hbm_2kv_nd (stretch)
      - 6.5 V
      - 9.02 V
@@ -164,16 +165,20 @@ in the clamp's wiring. Every path bench sets ``vntol`` to 0.1 mV, ``abstol``
 to 1 uA and ``itl4`` to 100, because the diodes of signoff's model set carry
 almost no series resistance and the default tolerances end in "Timestep too
 small". At the volts that the rows judge, ``reltol`` sets the tolerance, and
-``vntol`` binds only near 0 V. The PS, PD and NS benches use the KLU solver.
-KLU is quick only when the node to which the zap returns is the ground of
-the deck, so PS and NS ground VSS, PD grounds VDD, and the floating rail
-carries the 10 pF load. ND uses ngspice's own solver, because KLU was no
-faster there with VSS grounded and took minutes with VDD grounded. The
+``vntol`` binds only near 0 V. The PD, NS and 2 kV PS benches use the KLU
+solver. KLU was quick only when the node to which the zap returns is the
+ground of the deck, so PS and NS ground VSS, PD grounds VDD, and the floating
+rail carries the 10 pF load. ND uses ngspice's own solver, because KLU was
+no faster there with VSS grounded and took minutes with VDD grounded. The
+1 kV PS bench uses it too, because the planted faults run that bench, and on
+a pad with a narrow clamp or with DUP cut from VDD KLU took 2 to 15 minutes
+a zap. The
 contacts of the clamp's body taps and of the rail clamp's latch-up rings
 are spaced 1.7 um apart, because each cut is a node of the extraction.
 
-Both settings were compared on the present layout at tt, 1 kV, in copies of
-the run folders of ``signoff run signoff/esd_pad.toml``:
+Both settings were compared at tt, 1 kV, 2 ns rise, by running copies of the
+decks and extracted netlists of ``signoff sim`` and ``signoff run`` folders
+by hand:
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +213,9 @@ the run folders of ``signoff run signoff/esd_pad.toml``:
      - 0.6797 A
 
 The figures agree within 0.1%. The PS pair was run before the ring contacts
-were spaced out, and the others after.
+were spaced out, and the others after. On the present layout, hbm_1kv_ps at
+ss_hot reads 5.2770 V in the CI run of commit e61d6bc (own solver) and
+5.2780 V in a ``signoff run`` on the tree of commit bde4f5c (KLU).
 
 Second simulation with the kit's diode cards
 --------------------------------------------
@@ -219,8 +226,8 @@ resistance, while the kit's ngspice cards give 981 Ohm um2 (pw2nd) and
 repeats a finished zap on the same extracted netlist with every diode on the
 kit's card. It was run on the two worst 1 kV cases, the folders
 ``build/signoff/esd_pad/spec/hbm_nd_1kv/ss_hot`` and
-``build/signoff/esd_pad/spec/hbm_ps_1kv/ss_hot`` of ``signoff run
-signoff/esd_pad.toml``.
+``build/signoff/esd_pad/spec/hbm_ps_1kv/ss_hot`` of the CI run of commit
+e61d6bc.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +240,8 @@ signoff/esd_pad.toml``.
    * - hbm_nd_1kv at ss_hot
      - 5.77 V
      - 6.35 V
-     - 6.49 V
-     - 9.06 V
+     - 6.50 V
+     - 9.07 V
    * - hbm_ps_1kv at ss_hot
      - 5.28 V
      - 5.65 V
@@ -248,10 +255,10 @@ stage passes about a quarter of it to CORE.
 Standby and capacitance
 -----------------------
 
-These figures are from ``signoff run signoff/esd_pad.toml`` on the
-extracted pad. The standby current is the current drawn from PAD and VDD
-together at VDD = 3.3 V with PAD at 0 V or 3.3 V, the larger, with CORE open
-and gmin at 1e-17 S. A second run at 1e-15 S moves it by 0.70 pA at most. The
+These figures are from the CI run of commit e61d6bc on the extracted pad.
+The standby current is the current drawn from PAD and VDD together at
+VDD = 3.3 V with PAD at 0 V or 3.3 V, the larger, with CORE open and gmin
+at 1e-17 S. A second run at 1e-15 S moves it by 0.70 pA at most. The
 capacitance is read at 1 MHz with PAD at 0, 1.65 and 3.3 V, the largest.
 
 .. list-table::
@@ -284,17 +291,17 @@ sits one such diode drop beyond the rail. ``tclsh calc/pad.tcl`` solves
 V(PAD), V(CORE) and the second-stage current at the zap peak for PS and ND,
 with the diodes' series resistance taken once from the pad's "rc" extraction
 and once from the kit's cards. With the 3.48 V rail of ``rc_clamp`` alone it
-gives 4.52 V on PS and 4.41 V on ND at tt, against the benches' 5.06 V and
-5.52 V. PS agrees within 11%. ND falls 20% short, because the clamp inside the
-extracted pad holds the rail about 0.5 to 1.1 V higher at the peak than the
-clamp alone, and the miss is listed in ``signoff/pending``. The series
-resistances come from solving the resistor network of
-``build/extracted/esd_pad.spice`` (``signoff extract signoff/esd_pad.toml
-esd_pad``) between each diode's terminals and PAD or CORE and the clamp's
-drains or sources. DUP2 has 31.4 Ohm and DDN2 35.5 Ohm, under a fifth of
-RSER at ss_hot (89 Ohm). DUP2 is drawn as two fingers of 14 um, because as
-one finger of 28 um Magic gave it 88.5 Ohm of well between the finger and
-its ring.
+gives 4.52 V on PS and 4.41 V on ND at tt, against 5.05 V and 5.52 V from the
+benches in the CI run of commit e61d6bc. PS agrees within 11%. ND falls 20%
+short, because the clamp inside the extracted pad holds the rail about 0.5 to
+1.1 V higher at the peak than the clamp alone, and the miss is listed in
+``signoff/pending``. The series resistances come from a one-off solve, not
+kept in the tree, of the resistor network of ``build/extracted/esd_pad.spice``
+(``signoff extract signoff/esd_pad.toml esd_pad``) between each diode's
+terminals and PAD or CORE and the clamp's drains or sources. DUP2 has 31.4 Ohm
+and DDN2 35.5 Ohm, under a fifth of RSER at ss_hot (89 Ohm). DUP2 is drawn as
+two fingers of 14 um, because as one finger of 28 um Magic gave it 88.5 Ohm of
+well between the finger and its ring.
 
 DUP2 has an n-well and n+ ring of its own beside DUP's, inside the same p+
 latch-up ring, and its ring is joined to DUP's on metal2 ahead of the one VDD
@@ -303,9 +310,10 @@ generator that draws two anode groups in one well; that is listed in
 ``signoff/pending``.
 
 The power-up and hot-plug rows are run on ``rc_clamp`` alone (see
-``doc/rc_clamp.rst``). On the pad's "rc" extraction the first 0.5 us of the
-power-up ramp took 158 s of CPU, so a whole run does not fit CI, and the
-whole pad is listed in ``signoff/pending``.
+``doc/rc_clamp.rst``). In a run by hand of the power-up deck on the pad's
+"rc" extraction, with KLU and before the ring contacts were spaced out, the
+first 0.5 us of the ramp took 158 s of CPU, so a whole run does not fit CI,
+and the whole pad is listed in ``signoff/pending``.
 
 Finger currents
 ---------------
@@ -317,8 +325,7 @@ clamp current that the fingers sum to the current into VSS within 1%, and
 prints the spread (largest less smallest over the mean) of the worse rise.
 On the extracted pad the spread is 15.7% at ss_hot to 19.3% at ff_cold,
 under the 20% of the stretch row finger_spread, and the largest finger
-carries 0.87% of the clamp current at most (figures of the bench run by
-hand on signoff's extraction at each corner). The two rises give spreads
+carries 0.87% of the clamp current at most (CI run of commit e61d6bc). The two rises give spreads
 within 0.2 points of each other, so on this layout the spread comes from the
 wiring, and the uneven turn-on under slow edges that the dissertation finds
 in its multi-finger study (sections 3.3 and 3.4) does not show.
@@ -334,8 +341,8 @@ with 0 unenclosed devices. The check also holds the 12 pd2nw, 11 pw2nd,
 fingers it judged.
 
 ``signoff/esd_pad.toml`` plants the patches of ``tests/faults/`` in a copy
-of the project. In the run of ``signoff run signoff/esd_pad.toml`` on the
-committed faults, each was caught by the check it names:
+of the project. In the CI run of commit e61d6bc each was caught by the
+check it names:
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +355,7 @@ committed faults, each was caught by the check it names:
      - 9.79 to 12.66 V at CORE
    * - trigger_rc_hundredth
      - hbm_1kv_ps
-     - 5.34 to 9.03 V at CORE, 3 corners over 6.5 V
+     - 5.34 to 9.06 V at CORE, 3 corners over 6.5 V
    * - vdd_diode_strap_open
      - lvs
      - netgen finds VDD without pd2nw cathodes
@@ -363,21 +370,15 @@ committed faults, each was caught by the check it names:
      - 0.116 to 0.118 A delivered
 
 The second entry of vdd_diode_strap_open, which must fail hbm_1kv_ps, sits in
-``signoff/slow/esd_pad.toml`` outside CI. With DUP cut from VDD a PS zap
-takes 2.5 to 4 minutes of CPU a corner, and CORE reached 10.85 to 14.65 V at
-the four corners that finished before the run was stopped. It is listed in
-``signoff/pending``.
+``signoff/slow/esd_pad.toml`` outside CI. In a ``signoff run
+signoff/esd_pad.toml`` with the entry still in that configuration, two runs
+sharing two cores, a run of two PS zaps took 305 to 472 s of wall time at
+tt, ss_cold, ss_hot and ff_cold, where CORE reached 10.85 to 14.65 V, and
+ff_hot had not finished after 7 minutes when the run was stopped. It is
+listed in ``signoff/pending``.
 
 Run time
 --------
-
-``signoff run signoff/esd_pad.toml`` on two cores (``taskset -c 0,1``)
-took 10 min 21 s of wall time and 19 min 51 s of CPU, with all eight path
-benches at the five corners, 40 runs of two zaps each. The runs of two zaps
-took, summed over the five corners, 72 s on hbm_ps_1kv, 68 s on hbm_pd_1kv,
-53 s on hbm_ns_1kv and 226 s on hbm_nd_1kv, with two runs sharing the two
-cores, so a zap takes about 5 to 7 s of CPU on PS, PD and NS and about 22 s
-on ND, against the 20 s budget. The ND path is listed in ``signoff/pending``.
 
 ``.ci/run`` on a clean clone of commit e61d6bc, with HOME empty and limited
 to two cores by ``taskset -c 0,1``, took 28 min 51 s of wall time and 52 min
@@ -386,3 +387,14 @@ every cell, runs the test suite (1050 cases passed, none failed, three
 listed misses) and signs off both configurations, with the pad's eight path
 benches and the fingers bench at the five corners and nine planted faults,
 which took 839 s of the run and were all caught.
+
+In that run each path bench ran its two zaps once at each corner, two runs
+sharing the two cores. Summed over the five corners, the runs took 181 s on
+hbm_ps_1kv, 151 s on hbm_pd_1kv, 31 s on hbm_ns_1kv, 123 s on hbm_nd_1kv,
+65 s on hbm_ps_2kv, 191 s on hbm_pd_2kv, 51 s on hbm_ns_2kv and 145 s on
+hbm_nd_2kv of wall time, so a zap took 3 to 19 s on average, each with its
+deck's set-up, against the 20 s budget. The same benches vary from run to
+run: in a ``signoff run signoff/esd_pad.toml`` on the tree of commit
+bde4f5c, where the 1 kV PS bench still used KLU, hbm_ps_1kv took 72 s,
+hbm_pd_1kv 68 s and hbm_nd_1kv 226 s, which is 22 s a zap on ND. The budget
+is listed in ``signoff/pending``.

@@ -227,10 +227,10 @@ test pad-ngspice-ss-hot {forward drops and RSER within 0.5% of ngspice on signof
 # Hand check of the path figure at CORE against the bench: the clamp voltage,
 # the rail wiring and one second-stage drop at the current through RSER,
 # with the extraction's series resistances. The bench figures are the worse
-# of the 2 ns and 10 ns rise of hbm_ps_1kv and hbm_nd_1kv at tt in
-# `signoff run signoff/esd_pad.toml`, on the "rc" extraction. The rail at the
+# of the 2 ns and 10 ns rise of hbm_ps_1kv and hbm_nd_1kv at tt in the CI
+# run of commit e61d6bc, on the "rc" extraction. The rail at the
 # diodes is taken as the rc_clamp's own 3.48 V.
-foreach {path bench} {ps 5.06 nd 5.52} {
+foreach {path bench} {ps 5.05 nd 5.52} {
     test pad-hand-$path-1kv-tt "[string toupper $path] at CORE, 1 kV, tt, within 15% of the bench's $bench V" -body {
         set value [lindex [dict get $pad_divider tt_${path}_1kv] 1]
         puts [format "  %s: calculated %.3f V, bench %.2f V, ratio %.3f" $path $value $bench [expr {$value / $bench}]]
