@@ -51,15 +51,69 @@ proc fingers::instance {number line} {
     return [list [lindex $words 0] [lrange $words 1 [expr {$first - 2}]] [lindex $words [expr {$first - 1}]] $parameters]
 }
 
+# Describe the clamp's fingers as a group for rewrite_groups
+proc fingers::clamp {} {
+    variable model
+    variable width
+    variable length
+    return [dict create name clamp model $model kind nfet width $width length $length net VSS]
+}
+
+# Give the terminal count of a kind and the terminals that may face the
+# group's net, as {pin role ...}
+proc fingers::terminals {kind} {
+    switch -- $kind {
+        nfet { return {4 {0 drain 2 source}} }
+        diode { return {2 {0 anode 1 cathode}} }
+    }
+    error "fingers: no finger kind $kind"
+}
+
+# Tell whether an instance has a group's size, failing on a size that is no
+# number. A diode's width and length are held as its area and perimeter.
+proc fingers::sized {group name parameters line original} {
+    variable number
+    set width [dict get $group width]
+    set length [dict get $group length]
+    if {[dict get $group kind] eq "nfet"} {
+        set wanted [dict create w $width l $length]
+    } else {
+        set wanted [dict create area [expr {$width * $length}] perim [expr {2 * ($width + $length)}]]
+    }
+    dict for {key value} $wanted {
+        if {![dict exists $parameters $key] || ![regexp $number [dict get $parameters $key]]} {
+            error "fingers: cannot read $key of $name at line $line: $original"
+        }
+    }
+    dict for {key value} $wanted {
+        if {abs([dict get $parameters $key] - $value) > 1e-6} { return 0 }
+    }
+    return 1
+}
+
+# Name a group's finger size for messages
+proc fingers::size_text {group} {
+    if {[dict get $group kind] eq "nfet"} {
+        return "w=[dict get $group width] l=[dict get $group length]"
+    }
+    return "[dict get $group width] um by [dict get $group length] um"
+}
+
 # Read a netlist, find the clamp's fingers and move each finger's VSS-side
 # terminal onto its own node behind a 0 V source. Returns the rewritten text
 # and a list of {instance source} in netlist order.
 proc fingers::rewrite {text} {
-    variable model
-    variable width
-    variable length
+    lassign [rewrite_groups $text [list [clamp]]] rewritten found
+    return [list $rewritten [dict get $found clamp]]
+}
+
+# Find the fingers of each group, given as a dict of name, model, kind (nfet
+# or diode), width, length and net, and move the terminal of each finger on
+# that net onto its own node behind a 0 V source. Returns the rewritten text
+# and a dict of each group's {instance source} list in netlist order.
+proc fingers::rewrite_groups {text groups} {
     variable cell
-    variable number
+    if {[llength $groups] == 0} { error "fingers: no finger group to find" }
 
     # Parse every line and note the fingers
     set found {}
@@ -99,48 +153,60 @@ proc fingers::rewrite {text} {
         }
         lassign [instance $line [lindex $entry 1]] name pins device parameters
         foreach node $pins { dict set nodes [string tolower $node] 1 }
-        if {![string equal -nocase $device $model]} { continue }
 
-        # Take a transistor of the clamp's size as a finger
-        foreach key {w l} {
-            if {![dict exists $parameters $key] || ![regexp $number [dict get $parameters $key]]} {
-                error "fingers: cannot read $key of $name at line $line: [lindex $entry 1]"
+        # Take a device of a group's model and size as a finger
+        set group ""
+        foreach candidate $groups {
+            if {[string equal -nocase $device [dict get $candidate model]]
+                    && [sized $candidate $name $parameters $line [lindex $entry 1]]} {
+                set group $candidate
+                break
             }
         }
-        if {abs([dict get $parameters w] - $width) > 1e-6 || abs([dict get $parameters l] - $length) > 1e-6} { continue }
-        if {[llength $pins] != 4} {
-            error "fingers: finger $name at line $line has [llength $pins] terminals, not 4"
+        if {$group eq ""} { continue }
+        lassign [terminals [dict get $group kind]] count sides
+        if {[llength $pins] != $count} {
+            error "fingers: finger $name at line $line has [llength $pins] terminals, not $count"
         }
         if {$inside ne $cell} { error "fingers: finger $name at line $line is outside .subckt $cell" }
-        set ground {}
-        foreach pin {0 2} {
-            if {[net [lindex $pins $pin]] eq "VSS"} { lappend ground $pin }
-        }
-        if {[llength $ground] == 0} {
-            error "fingers: finger $name at line $line has no drain or source on a VSS net: [lindex $entry 1]"
-        }
-        if {[llength $ground] == 2} {
-            error "fingers: finger $name at line $line has both drain and source on VSS nets: [lindex $entry 1]"
-        }
-        lappend found [list $index $name $pins [lindex $ground 0]]
-    }
-    if {[llength $found] == 0} { error "fingers: no clamp finger ($model, w=$width l=$length) in the netlist" }
 
-    # Move each finger's VSS-side terminal behind its own 0 V source
-    set fingers {}
+        # Find the one terminal on the group's net
+        set net [dict get $group net]
+        set facing {}
+        foreach {pin role} $sides {
+            if {[net [lindex $pins $pin]] eq $net} { lappend facing $pin }
+        }
+        lassign $sides - one - other
+        if {[llength $facing] == 0} {
+            error "fingers: finger $name at line $line has no $one or $other on a $net net: [lindex $entry 1]"
+        }
+        if {[llength $facing] == 2} {
+            error "fingers: finger $name at line $line has both $one and $other on $net nets: [lindex $entry 1]"
+        }
+        lappend found [list $index $name $pins [lindex $facing 0] [dict get $group name]]
+    }
+    foreach group $groups {
+        if {[lsearch -exact -index 4 $found [dict get $group name]] < 0} {
+            error "fingers: no [dict get $group name] finger ([dict get $group model], [size_text $group]) in the netlist"
+        }
+    }
+
+    # Move each finger's terminal behind its own 0 V source
+    set result [dict create]
+    foreach group $groups { dict set result [dict get $group name] {} }
     foreach finger $found {
-        lassign $finger index name pins pin
+        lassign $finger index name pins pin group
         set node fingers_[string tolower $name]
         if {[dict exists $nodes $node]} { error "fingers: the netlist already has a node $node" }
         set source vfinger_[string tolower $name]
         set words [regexp -all -inline {\S+} [lindex $lines $index 1]]
         lset words [expr {$pin + 1}] $node
         lset lines $index 2 "[join $words { }]\n$source $node [lindex $pins $pin] 0"
-        lappend fingers [list $name $source]
+        dict lappend result $group [list $name $source]
     }
     set out {}
     foreach entry $lines { lappend out [lindex $entry 2] }
-    return [list [join $out \n] $fingers]
+    return [list [join $out \n] $result]
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames into a dict
@@ -216,15 +282,16 @@ proc fingers::at_peak {data sources vss stop} {
     return [dict create time [lindex $row 0] total $peak vss [expr {double([lindex $row [lindex $columns 0]])}] currents $currents]
 }
 
-# Fail when the finger currents miss the VSS current by more than the limit
-proc fingers::check_sum {currents vss {limit 0.01}} {
+# Fail when the finger currents miss the VSS current, or the reference
+# named, by more than the limit
+proc fingers::check_sum {currents vss {limit 0.01} {reference VSS}} {
     set total 0.0
     foreach current $currents { set total [expr {$total + $current}] }
-    if {$vss <= 0} { error "fingers: the VSS current at the peak is [format %.6g $vss] A, not positive" }
+    if {$vss <= 0} { error "fingers: the $reference current at the peak is [format %.6g $vss] A, not positive" }
     set miss [expr {($total - $vss) / $vss}]
     if {abs($miss) > $limit} {
-        error [format "fingers: the fingers carry %.6g A and VSS %.6g A, %.3f%% apart, more than %g%%" \
-            $total $vss [expr {$miss * 100}] [expr {$limit * 100}]]
+        error [format "fingers: the fingers carry %.6g A and %s %.6g A, %.3f%% apart, more than %g%%" \
+            $total $reference $vss [expr {$miss * 100}] [expr {$limit * 100}]]
     }
     return $miss
 }

@@ -165,8 +165,14 @@ will cover it, and ``cosyguard:doc:design_review`` stays open in
      - Finger straps are rated at the largest share measured by the fingers
        bench for the clamp, and at the split of the extracted resistance for
        a diode array. Without that input the check fails.
-     - Not covered yet: the zap-metal check with a case at 10.5 um/A by 1/N
-       and a recorded 20% spread, which must fail (issue 6).
+     - ``checks/zap_metal.py``, run by the command bench ``zap_metal`` of
+       ``signoff/esd_pad.toml`` at all five corners for zap_metal_1kv and
+       zap_metal_2kv, with ``tests/zap_metal.test``: ten fingers strapped
+       0.70 um wide read 8.75 um/A at a recorded largest share of 80 mA
+       (zap-dr8-measured) where 1/N of the 667 mA zap would give 10.49 um/A
+       (zap-dr8-mean), and a currents file without the share fails
+       (zap-input-no_share). The bench measures each corner's shares on that
+       corner's extracted netlist with the rewrite of ``benches/fingers.tcl``.
    * - DR9. A tail mirror wrong by a factor of 4 can stay inside the window.
      - With a 20 nA tail, or 16 to 24 nA across the corners, a factor of 4
        gives 64 to 96 nA. That is within 10 to 100 nA, so comparator_bias

@@ -330,6 +330,45 @@ within 0.2 points of each other, so on this layout the spread comes from the
 wiring, and the uneven turn-on under slow edges that the dissertation finds
 in its multi-finger study (sections 3.3 and 3.4) does not show.
 
+Zap-path metal
+--------------
+
+The command bench ``zap_metal`` (``benches/zap_metal.tcl``) rates the metal
+of PAD, VDD and VSS at every corner from that corner's own extracted
+netlist. It moves every clamp finger and every finger of DUP and DDN behind
+a 0 V source with the code of the fingers bench, zaps PS and ND at 1 kV and
+2 kV at both rises to 60 ns, and writes for each level the largest zap
+current and the largest finger current of each array. The diodes' shares
+come from this run on the extracted network, so they carry the split that
+the well and wire resistance make. ``checks/zap_metal.py`` then reads the
+built GDS and prints the narrowest metal width per ampere at each level.
+The specification's limit is 10 um/A, which is 0.1 A per um of width.
+
+The check finds the clamp's gates and the diodes' fingers by kind and size
+and holds their number against the netlist. Their contacted stripes are the
+terminals: a source or drain stripe serves one or two gates, a diode finger
+one finger, and a tap stripe of a diode's ladder half of each finger it
+faces. Metal narrower than 2 um is cut off the wider metal it joins, and the
+narrow metal over a stripe is that stripe's strap. A strap is rated at the
+largest finger share times the fingers it serves, across the stripe. Every
+other piece is rated at the current that must pass it, which is the sum of
+the stripes that the piece alone joins to the pin or to the far side of the
+path, and a piece that every stripe must pass carries at least the whole
+zap current. Narrow metal that lies within 1 um of via cuts into a wide
+plate is taken as part of that plate, because its current leaves through
+the cuts. Metal and vias from metal1 to metal5 are read, and li1 is not
+counted as metal. The six paths through the three nets are PAD from the pin
+to DUP and from DDN, VDD from DUP to the clamp, from the pin to the clamp
+and from DUP to the pin, and VSS from the clamp to the pin and to DDN.
+
+ZAPMETAL_FIGURES
+
+The check has two known limits. Metal in a loop that no stripe must pass,
+such as two narrow links in parallel, is not rated, and
+``tests/zap_metal.test`` holds such a case as a listed miss. A wide piece is
+rated at its narrowest place, even where that place is a branch that
+carries no zap current, which can only err low.
+
 Guard rings and planted faults
 ------------------------------
 

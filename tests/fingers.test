@@ -119,6 +119,88 @@ test fingers-three-terminals {a finger with three terminals fails} -body {
     case_fingers three_terminals.spice
 } -returnCodes error -match glob -result {*finger X1 at line 3 has 3 terminals, not 4*}
 
+# Find diode fingers by model and size, on the terminal facing the group's net
+set dup_pad [dict create name dup model sky130_fd_pr__diode_pd2nw_05v5 kind diode width 0.85 length 30 net PAD]
+set dup_vdd [dict replace $dup_pad net VDD]
+set ddn_pad [dict create name ddn model sky130_fd_pr__diode_pw2nd_05v5 kind diode width 0.85 length 30 net PAD]
+
+# Rewrite a netlist case for some groups and return the fingers found
+proc case_groups {name groups} {
+    lassign [fingers::rewrite_groups [case_text $name] $groups] text found
+    dict for {group list} $found { puts "  $name: [llength $list] $group fingers" }
+    return $found
+}
+
+# Keep the lines of a rewritten case that name some instances or their sources
+proc case_lines {name groups pattern} {
+    lassign [fingers::rewrite_groups [case_text $name] $groups] text found
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+test fingers-diode-three {three DUP fingers in netlist order, DUP2 and DDN left out} -body {
+    case_groups diode_three.spice [list $dup_pad]
+} -result {dup {{X1 vfinger_x1} {X2 vfinger_x2} {X4 vfinger_x4}}}
+
+test fingers-diode-anode {each DUP finger's anode on PAD moves behind its own 0 V source} -body {
+    case_lines diode_three.spice [list $dup_pad] {^(X[1-5] |vfinger_)}
+} -result [list \
+    {X1 fingers_x1 VDD__label0xt1 sky130_fd_pr__diode_pd2nw_05v5 perim=61.7 area=25.5} \
+    {vfinger_x1 fingers_x1 PAD__label3xt1 0} \
+    {X2 fingers_x2 VDD__label0xt2 sky130_fd_pr__diode_pd2nw_05v5 perim=61.7 area=25.5} \
+    {vfinger_x2 fingers_x2 PAD__label3xt2 0} \
+    {X3 CORE__label2xt1 VDD__label0xt3 sky130_fd_pr__diode_pd2nw_05v5 perim=29 area=7} \
+    {X4 fingers_x4 VDD__label0xt2 sky130_fd_pr__diode_pd2nw_05v5 area=25.5 perim=61.7} \
+    {vfinger_x4 fingers_x4 PAD__label3xt3 0} \
+    {X5 VSS__label1xt1 PAD__label3xt4 sky130_fd_pr__diode_pw2nd_05v5 perim=61.7 area=25.5}]
+
+test fingers-diode-cathode {a DDN finger's cathode on PAD and DUP's cathodes on VDD move} -body {
+    case_lines diode_three.spice [list $dup_vdd $ddn_pad] {^(X[45] |vfinger_x[45])}
+} -result [list \
+    {X4 PAD__label3xt3 fingers_x4 sky130_fd_pr__diode_pd2nw_05v5 area=25.5 perim=61.7} \
+    {vfinger_x4 fingers_x4 VDD__label0xt2 0} \
+    {X5 VSS__label1xt1 fingers_x5 sky130_fd_pr__diode_pw2nd_05v5 perim=61.7 area=25.5} \
+    {vfinger_x5 fingers_x5 PAD__label3xt4 0}]
+
+test fingers-diode-others {every line but the fingers' is kept as it was} -body {
+    set original [split [string trimright [case_text diode_three.spice] \n] \n]
+    lassign [fingers::rewrite_groups [join $original \n] [list $dup_pad $ddn_pad]] text found
+    set kept [lsearch -all -inline -not -regexp [split $text \n] {^(X[1245] |vfinger_)}]
+    set before [lsearch -all -inline -not -regexp $original {^(X[1245] |[+])}]
+    expr {$kept eq $before}
+} -result 1
+
+test fingers-diode-wrong-size {a DUP-model diode of 0.85 um by 29 um is no finger} -body {
+    case_groups diode_wrong_size.spice [list $dup_pad]
+} -returnCodes error -result {fingers: no dup finger (sky130_fd_pr__diode_pd2nw_05v5, 0.85 um by 30 um) in the netlist}
+
+test fingers-diode-garbled-area {a DUP-model area that is not a number fails} -body {
+    case_groups diode_garbled_area.spice [list $dup_pad]
+} -returnCodes error -match glob -result {*cannot read area of X2 at line 4: *area=25,5}
+
+test fingers-diode-no-pad {a DUP finger with no terminal on PAD fails} -body {
+    case_groups diode_no_pad.spice [list $dup_pad]
+} -returnCodes error -match glob -result {*finger X2 at line 4 has no anode or cathode on a PAD net*}
+
+test fingers-diode-both-pad {a DUP finger with both terminals on PAD fails} -body {
+    case_groups diode_both_pad.spice [list $dup_pad]
+} -returnCodes error -match glob -result {*finger X1 at line 3 has both anode and cathode on PAD nets*}
+
+test fingers-diode-three-terminals {a DUP finger with three terminals fails} -body {
+    case_groups diode_three_terminals.spice [list $dup_pad]
+} -returnCodes error -match glob -result {*finger X1 at line 3 has 3 terminals, not 2}
+
+test fingers-groups-all {the clamp, DUP and DDN fingers of one netlist} -body {
+    case_groups three.spice [list [fingers::clamp] $dup_pad $ddn_pad]
+} -result {clamp {{X1 vfinger_x1} {X2 vfinger_x2} {X3 vfinger_x3}} dup {{X7 vfinger_x7}} ddn {{X6 vfinger_x6}}}
+
+test fingers-groups-missing {a group with no finger fails though another has fingers} -body {
+    case_groups diode_three.spice [list $dup_pad [fingers::clamp]]
+} -returnCodes error -match glob -result {*no clamp finger (sky130_fd_pr__nfet_g5v0d10v5, w=23.5 l=1) in the netlist}
+
+test fingers-groups-none {no group to find fails} -body {
+    case_groups three.spice {}
+} -returnCodes error -match glob -result {*no finger group to find}
+
 # Take the spread at the peak of the total, with the largest finger first and last
 test fingers-spread-largest-first {X1 the largest at the peak} -body {
     case_figures three_largest_first.txt
