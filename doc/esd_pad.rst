@@ -361,7 +361,68 @@ counted as metal. The six paths through the three nets are PAD from the pin
 to DUP and from DDN, VDD from DUP to the clamp, from the pin to the clamp
 and from DUP to the pin, and VSS from the clamp to the pin and to DDN.
 
-ZAPMETAL_FIGURES
+In the CI run of commit 704d233 the narrowest metal at every corner is a
+0.75 um metal1 tap stripe of DDN between two fingers, which carries one
+largest DDN finger share:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Zap current, 1 kV
+     - Largest DDN finger, 1 kV
+     - zap_metal_1kv
+     - Largest DDN finger, 2 kV
+     - zap_metal_2kv
+   * - tt
+     - 0.680 A
+     - 70.6 mA
+     - 10.62 um/A
+     - 142.0 mA
+     - 5.28 um/A
+   * - ss_cold
+     - 0.681 A
+     - 70.5 mA
+     - 10.63 um/A
+     - 141.9 mA
+     - 5.28 um/A
+   * - ss_hot
+     - 0.678 A
+     - 70.4 mA
+     - 10.65 um/A
+     - 141.8 mA
+     - 5.29 um/A
+   * - ff_cold
+     - 0.680 A
+     - 70.8 mA
+     - 10.59 um/A
+     - 141.7 mA
+     - 5.29 um/A
+   * - ff_hot
+     - 0.681 A
+     - 70.5 mA
+     - 10.64 um/A
+     - 141.1 mA
+     - 5.31 um/A
+
+The 1 kV row is met with 6% to spare. At tt DUP's stripes come next
+(10.73 um/A at 69.9 mA a finger), then the 0.85 um straps of the diode
+fingers on metal1 and metal2 (12.0 to 12.2 um/A), the 10 um anode and
+cathode buses (14.2 um/A at ten largest shares) and the clamp's 14 um
+buses on metal2 and metal3 (18.6 um/A at 128 largest shares). A clamp
+finger carries 5.8 to 6.0 mA, so the 0.81 um straps of its shared drains
+read about 69 um/A. The 2 kV stretch row is missed by the same stripes and is
+listed in ``signoff/pending``. As a hand check, ``tests/zap_metal.test``
+reads the tap stripes' width from the ring width in ``layout/esd_pad.tcl``
+and divides it by the recorded largest share of a tt run, which matches the
+check's figure. In the 2 kV PS runs at ss, DDN breaks down and carries 7% to
+13% of the zap straight from PAD to VSS, so every array's share is the
+largest finger current over both zaps, not only the zap it is meant to
+carry. The bench took 35 to 55 s a corner for its eight runs.
+
+The fault ddn_fingers_seven draws DDN with 7 fingers in the layout and the
+schematic, and its tap stripes then read 7.51 to 7.55 um/A (see Guard rings
+and planted faults).
 
 The check has two known limits. Metal in a loop that no stripe must pass,
 such as two narrow links in parallel, is not rated, and
@@ -380,7 +441,7 @@ with 0 unenclosed devices. The check also holds the 12 pd2nw, 11 pw2nd,
 fingers it judged.
 
 ``signoff/esd_pad.toml`` plants the patches of ``tests/faults/`` in a copy
-of the project. In the CI run of commit e61d6bc each was caught by the
+of the project. In the CI run of commit 704d233 each was caught by the
 check it names:
 
 .. list-table::
@@ -407,6 +468,9 @@ check it names:
    * - hbm_network_15k (four entries)
      - hbm_ps_current to hbm_nd_current
      - 0.116 to 0.118 A delivered
+   * - ddn_fingers_seven
+     - zap_metal_1kv
+     - 7.51 to 7.55 um/A
 
 The second entry of vdd_diode_strap_open, which must fail hbm_1kv_ps, sits in
 ``signoff/slow/esd_pad.toml`` outside CI. In a ``signoff run
@@ -419,15 +483,16 @@ listed in ``signoff/pending``.
 Run time
 --------
 
-``.ci/run`` on a clean clone of commit e61d6bc, with HOME empty and limited
-to two cores by ``taskset -c 0,1``, took 28 min 51 s of wall time and 52 min
-24 s of CPU, within the 45 minutes that CI allows on two cores. It builds
-every cell, runs the test suite (1050 cases passed, none failed, three
+``.ci/run`` on a clean clone of commit 704d233, with HOME empty and limited
+to two cores by ``taskset -c 0,1``, took 35 min 26 s of wall time and 63 min
+11 s of CPU, within the 45 minutes that CI allows on two cores. It builds
+every cell, runs the test suite (1119 cases passed, none failed, four
 listed misses) and signs off both configurations, with the pad's eight path
-benches and the fingers bench at the five corners and nine planted faults,
-which took 839 s of the run and were all caught.
+benches and the fingers and zap_metal benches at the five corners and ten
+planted faults, which took 1066 s of the run and were all caught. The
+specification check took 885 s.
 
-In that run each path bench ran its two zaps once at each corner, two runs
+In the CI run of commit e61d6bc each path bench ran its two zaps once at each corner, two runs
 sharing the two cores. Summed over the five corners, the runs took 181 s on
 hbm_ps_1kv, 151 s on hbm_pd_1kv, 31 s on hbm_ns_1kv, 123 s on hbm_nd_1kv,
 65 s on hbm_ps_2kv, 191 s on hbm_pd_2kv, 51 s on hbm_ns_2kv and 145 s on
