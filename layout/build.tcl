@@ -6,8 +6,8 @@ set cell $::env(CELL)
 set out $::env(OUT)
 file mkdir [file join $out mag] [file join $out gds] [file join $out spice]
 
-# Draw the cell from its script
-source [file join [file dirname [info script]] $cell.tcl]
+# Draw the cell from its script, in the folder SCRIPTS when that is set
+source [file join [expr {[info exists ::env(SCRIPTS)] ? $::env(SCRIPTS) : [file dirname [info script]]}] $cell.tcl]
 
 # Extract the layout netlist first, because extraction after a full DRC
 # check in the same session finds no thick-oxide transistor

@@ -1,0 +1,4 @@
+* Pad-size n+/p-well diode array of the contact study, allocation 91
+.subckt diode_cs_91 A C
+XD1 A C sky130_fd_pr__diode_pw2nd_05v5 area=25.5 perim=61.7 m=10
+.ends

@@ -1,0 +1,7 @@
+* A device of a model that the study does not short
+.subckt unknown_model D G S B
+X0 d1 G s1 B sky130_fd_pr__nfet_g5v0d10v5 w=23.5 l=1
+X1 d1 G s1 B sky130_fd_pr__pfet_g5v0d10v5 w=23.5 l=1
+R0 D d1 1.0
+R1 s1 S 1.0
+.ends unknown_model
