@@ -430,6 +430,167 @@ such as two narrow links in parallel, is not rated, and
 rated at its narrowest place, even where that place is a branch that
 carries no zap current, which can only err low.
 
+TLP
+---
+
+The bench ``tlp`` (``benches/tlp.sp``) drives PAD from a 50 Ohm line charged
+to ten voltages from 0.1 V to 85 V, each as its own 100 ns pulse with 10 ns
+edges, on the PS path: VSS is grounded and VDD floats on the 10 pF rail
+load. The line is modelled by its Thevenin form, the charge voltage behind
+50 Ohm. ``benches/tlp.tcl`` averages V(PAD), V(CORE) and the current over
+70% to 90% of each pulse (85 ns to 105 ns after the start, by the trapezoid
+rule), as the dissertation describes the TLP set-up in section 1.2.5, and
+writes the quasi-static I-V to ``tlp_iv.txt`` in the run folder. Ron is the
+slope of a least-squares line through the points at 0.1 A or more, and the
+step fails when fewer than three points conduct. No leakage point follows a
+pulse, because the models carry no damage and would only repeat the standby
+bench.
+
+.. figure:: tlp.svg
+
+   TLP I-V of the PS path at tt against the ESD design window (CI run of commit c12d4d6).
+   The window runs from 3.63 V, the 3.3 V supply plus 10%, to the 6.5 V
+   limit at CORE, after the design window of the dissertation's section
+   1.3.1. The dashed lines mark the 1 kV and 2 kV HBM peak currents of
+   0.679 A and 1.358 A.
+
+In the CI run of commit c12d4d6 the pulses gave at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge
+     - V(PAD)
+     - Current
+     - V(CORE)
+   * - 6 V
+     - 2.61 V
+     - 0.068 A
+     - 2.34 V
+   * - 10 V
+     - 3.20 V
+     - 0.136 A
+     - 2.75 V
+   * - 20 V
+     - 4.50 V
+     - 0.310 A
+     - 3.57 V
+   * - 30 V
+     - 5.70 V
+     - 0.486 A
+     - 4.31 V
+   * - 40 V
+     - 6.86 V
+     - 0.663 A
+     - 5.00 V
+   * - 50 V
+     - 8.01 V
+     - 0.840 A
+     - 5.67 V
+   * - 60 V
+     - 9.14 V
+     - 1.017 A
+     - 6.33 V
+   * - 70 V
+     - 10.27 V
+     - 1.195 A
+     - 6.98 V
+   * - 85 V
+     - 11.74 V
+     - 1.465 A
+     - 7.82 V
+
+Ron is 6.45 Ohm at tt, 5.67 Ohm at ss_cold, 5.91 Ohm at ss_hot, 6.20 Ohm at
+ff_cold and 6.83 Ohm at ff_hot, so the stretch row tlp_ron (3 Ohm) is
+missed at every corner and listed in ``signoff/pending``. CORE stays inside
+the window up to about 1.05 A, past the 1 kV HBM peak but short of the 2 kV
+one, which agrees with the 2 kV HBM rows. PAD leaves the window near 0.6 A,
+because DUP's own resistance lies outside the second stage. As a second
+figure, the HBM PS benches of the same run give V(PAD) of 6.96 V at 0.676 A
+(1 kV, 2 ns rise) and 11.30 V at 1.362 A (2 kV, with the peak current from
+the zap_metal bench's 2 kV PS run), a slope of 6.34 Ohm, within 2% of the
+TLP Ron at tt. The pulses start at 6 V of charge, because pulses of 0.5 V
+to 2 V took from 6 s to over 10 minutes of Newton iterations at some
+corners, so the knee of the I-V is not drawn, which is listed. The bench
+took about 40 s of CPU a corner.
+
+IEC-like and CDM zaps
+---------------------
+
+The bench ``iec`` (``benches/iec.sp``) drives the 150 pF, 330 Ohm network of
+``benches/esd_network.sp`` at 1 kV once into a short and once into PAD on
+the PS path, for 150 ns. The network's step rises in 1 ns, which gives a
+current rise of 0.8 ns into the short. The bench ``cdm`` (``benches/cdm.sp``)
+discharges 10 pF charged to 500 V through 10 Ohm and 10 nH into PAD with
+the return at VSS, at both polarities, for 8 ns, and prints the worse. The
+post step of both is ``benches/surge.tcl``. Both rows gate nothing.
+
+In the CI run of commit c12d4d6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IEC peak into a short
+     - IEC at 30 ns
+     - IEC, CORE
+     - IEC, PAD
+     - CDM, CORE
+     - CDM, PAD
+   * - tt
+     - 3.00 A/kV
+     - 1.67 A/kV
+     - 9.07 V
+     - 14.04 V
+     - 15.12 V
+     - 26.97 V
+   * - ss_cold
+     - 3.00 A/kV
+     - 1.67 A/kV
+     - 8.34 V
+     - 12.82 V
+     - 14.41 V
+     - 25.70 V
+   * - ss_hot
+     - 3.00 A/kV
+     - 1.67 A/kV
+     - 8.78 V
+     - 13.05 V
+     - 15.20 V
+     - 26.11 V
+   * - ff_cold
+     - 3.00 A/kV
+     - 1.67 A/kV
+     - 9.52 V
+     - 15.54 V
+     - 15.16 V
+     - 28.24 V
+   * - ff_hot
+     - 3.00 A/kV
+     - 1.67 A/kV
+     - 10.07 V
+     - 15.81 V
+     - 16.00 V
+     - 28.64 V
+
+The plain network gives 1/330 A per V less 1% for its ramp, against the
+standard's first peak of 3.75 A/kV, which comes from the discharge tip that
+the network leaves out, and 1.67 A/kV at 30 ns against 2 A/kV, as the
+dissertation gives them in section 1.2.3. At 1 kV the network drives about
+2.96 A into the pad, over four times the 1 kV HBM peak, and CORE reaches
+8.3 to 10.1 V. The 500 V CDM zap drives about 12.1 A for under a
+nanosecond, and CORE reaches 14.4 to 16.0 V on the positive zap at about
+0.45 ns, far past the 6.5 V of the stretch row. All three stretch rows are
+missed and listed in ``signoff/pending``. The CDM deck keeps ngspice's own
+solver with steps of at most 50 ps, because the positive zap converges
+poorly where PAD swings to -12 V at 1.3 ns, and KLU stopped there at two
+corners of five.
+
+``tests/iec_cdm.test`` runs both networks into a short in ngspice and holds
+them to hand figures: the IEC network's peak and 30 ns current against
+1/330 A per V with the ramp's correction, and the CDM network's peak
+current against the series RLC formula (12.61 A at 500 V, damping 0.158).
+
 Guard rings and planted faults
 ------------------------------
 
@@ -483,14 +644,15 @@ listed in ``signoff/pending``.
 Run time
 --------
 
-``.ci/run`` on a clean clone of commit 704d233, with HOME empty and limited
-to two cores by ``taskset -c 0,1``, took 35 min 26 s of wall time and 63 min
-11 s of CPU, within the 45 minutes that CI allows on two cores. It builds
-every cell, runs the test suite (1119 cases passed, none failed, four
+``.ci/run`` on a clean clone of commit c12d4d6, with HOME empty and limited
+to two cores by ``taskset -c 0,1``, took 37 min 45 s of wall time and 68 min
+14 s of CPU, within the 45 minutes that CI allows on two cores. It builds
+every cell, runs the test suite (1194 cases passed, none failed, four
 listed misses) and signs off both configurations, with the pad's eight path
-benches and the fingers and zap_metal benches at the five corners and ten
-planted faults, which took 1066 s of the run and were all caught. The
-specification check took 885 s.
+benches, the fingers, zap_metal, tlp, iec and cdm benches at the five
+corners and ten planted faults, which took 1001 s of the run and were all
+caught. The specification check took 1079 s, against 885 s without the
+tlp, iec and cdm benches in the CI run of commit 704d233.
 
 In the CI run of commit e61d6bc each path bench ran its two zaps once at each corner, two runs
 sharing the two cores. Summed over the five corners, the runs took 181 s on
