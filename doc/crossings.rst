@@ -340,9 +340,7 @@ every crossing of both benches with:
 
 .. code-block:: sh
 
-   taskset -c 6 tclsh benches/study/crossings.tcl \
-       -out /tmp/cross/final -signoff /work/main/build/signoff/esd_pad/spec \
-       hbm_ns_1kv hbm_ps_1kv
+   tclsh benches/study/crossings.tcl hbm_ns_1kv hbm_ps_1kv
 
 ``-out`` defaults to ``build/study/crossings`` and ``-signoff`` to
 ``build/signoff/esd_pad/spec``. ``-only`` takes a list of crossing names.
@@ -361,11 +359,17 @@ failed, and the other runs go on, so that a run that stops is never read as
 a pass.
 
 The figures above come from that command, run on one core with ngspice-45
-and Magic 8.3.629, in a copy of the files that ``git ls-files`` lists at
-commit 4cc85f0, with ``make`` run there to build ``build/gds/esd_pad.gds``.
-The signoff netlist was that of the run of ``signoff/esd_pad.toml`` in
-``/work/main/build/signoff/esd_pad/spec``, written from the pad of commit
-bde4f5c, and the pad's layout scripts are the same in both commits. For
+and Magic 8.3.629 with ``-out`` naming a scratch folder, in a copy of the
+files that ``git ls-files`` lists at commit 4cc85f0, with ``make`` run there
+to build ``build/gds/esd_pad.gds``. Most of them were run with an earlier
+version of ``benches/study/crossings.tcl`` whose arithmetic is the same and
+which lacked only the present failure handling, name checks and comments.
+With the present script the seven NS runs on the signoff netlist and the NS
+run on the hrhc extraction were repeated and gave the same figures, while
+the PS runs and the runs on the typical-style own extraction were not
+repeated. The signoff netlist was that of a run of ``signoff/esd_pad.toml``
+in the main working tree, given with ``-signoff``, written from the pad of
+commit bde4f5c, and the pad's layout scripts are the same in both commits. For
 ``ss_hot`` the header is line for line the one that signoff writes, and the
 run gives signoff's CI figures (1.466276 V on NS and 5.27767 V on PS).
 

@@ -405,7 +405,10 @@ largest DDN finger share:
      - 141.1 mA
      - 5.31 um/A
 
-The 1 kV row is met with 6% to spare. At tt DUP's stripes come next
+The 1 kV row is met with 6% to spare. The next pieces below were read by
+running ``checks/zap_metal.py`` again on that run's tt currents file
+(``build/signoff/esd_pad/spec/zap_metal/tt/zap_currents.txt``) with more
+lines printed. At tt DUP's stripes come next
 (10.73 um/A at 69.9 mA a finger), then the 0.85 um straps of the diode
 fingers on metal1 and metal2 (12.0 to 12.2 um/A), the 10 um anode and
 cathode buses (14.2 um/A at ten largest shares) and the clamp's 14 um
