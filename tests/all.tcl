@@ -26,9 +26,13 @@ rename tcltest::test tcltest::test_counted
 proc tcltest::test {name args} {
     global listed missed
     set before $tcltest::numTests(Failed)
+    set skipped $tcltest::numTests(Skipped)
     uplevel 1 [list tcltest::test_counted $name {*}$args]
     if {![dict exists $listed $name]} { return }
     dict set listed $name seen
+
+    # Leave a listed case that -match or -skip left out as skipped
+    if {$tcltest::numTests(Skipped) > $skipped} { return }
     if {$tcltest::numTests(Failed) > $before} {
         incr tcltest::numTests(Failed) -1
         lappend missed $name

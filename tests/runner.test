@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Run the runner on one test file and one pending list in a scratch tree
-proc run_listed {pending body} {
+proc run_listed {pending body args} {
     global root
     set tree [makeDirectory runner_tree]
     file mkdir [file join $tree tests] [file join $tree signoff]
@@ -19,7 +19,7 @@ proc run_listed {pending body} {
         puts $handle $pending
         close $handle
     }
-    set code [catch {exec tclsh [file join $tree tests all.tcl] 2>@1} output]
+    set code [catch {exec tclsh [file join $tree tests all.tcl] {*}$args 2>@1} output]
     removeDirectory runner_tree
     return [list $code [lindex [lsearch -all -inline -regexp [split $output \n] {passed, }] end]]
 }
@@ -44,6 +44,10 @@ test runner-listed-passes {a listed case that passes counts as a failure} -body 
 test runner-listed-unseen {a listed case that no file runs counts as a failure} -body {
     run_listed "cosyguard:miss:test:gone  no such test\ncosyguard:miss:test:bad  fails on purpose" $two_tests
 } -result {1 {1 passed, 1 failed}}
+
+test runner-listed-skipped {a listed case that -match leaves out is skipped, not a failure} -body {
+    run_listed "cosyguard:miss:test:bad  fails on purpose" $two_tests -match good
+} -result {0 {1 passed, 0 failed, 1 skipped}}
 
 test runner-no-pending {a missing pending list stops the run} -body {
     lindex [run_listed none $two_tests] 0
