@@ -21,6 +21,14 @@ outside the well. Each finger carries a metal2 strap to a bus above the
 array. The straps are kept to the finger width, because wider metal on the
 pad net only adds capacitance to the well or the substrate.
 
+Metal1 wider than 3 um must keep 0.28 um from other metal1 (met1.3b), while
+the gap from a finger to its taps may be as small as 0.27 um. When a finger
+is wider and longer than 3 um, or the ring and tap stripes are wider than
+3 um, the finger's metal1, its mcon columns and its via1 are therefore drawn
+inset from the finger edge, so that the metal1 lies 0.28 um from the taps.
+``tests/generators.test`` draws the least widths past 3 um and the widest
+arrays at the least spacing.
+
 The pad-size arrays have 10 fingers of 0.85 um by 30 um (255 um2 of junction
 each) and 0.75 um tap stripes, which hold two contact columns.
 
@@ -49,6 +57,19 @@ fills with contacts, and at a wider pitch every contact is drawn on its own,
 so the GDS carries the pitch that was asked for. ``tests/pitch.test``
 measures it from the cut positions in the GDS of ``guard_ring_pad``,
 ``guard_ring_thick_p``, ``clamp_nfet_wide_ring`` and ``diode_pd2nw_small``.
+
+A diode finger, drain or source stripe carries its contacts in columns at
+the minimum pitch. A full column is one strip. A column with fewer contacts
+than fit is split into at most 16 strips at the minimum pitch, spread evenly
+along the stripe, and each strip holds its share of the contacts, so the
+count in the GDS is exactly the one asked for. The number of strips is the
+least of 16, the contact count and one more than the number of missing
+contacts, so a column of a few contacts keeps single contacts and a nearly
+full column has one missing contact between each pair of strips.
+``tests/columns.test`` counts the strips in the Magic view and the cuts of
+each column in the GDS of a two-finger p+/n-well array with 283 of 290
+contacts in each column and of an nfet array with partial drain and source
+columns.
 
 MOS array
 ---------

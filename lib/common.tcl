@@ -9,6 +9,13 @@ namespace eval cosyguard {
     variable mcon       170
     variable mcon_pitch 360
 
+    # Metal1 wider than this needs the wider spacing (met1.3b)
+    variable wide_metal       3000
+    variable wide_metal_space 280
+
+    # Most strips in a contact column that holds fewer cuts than fit
+    variable column_strips 16
+
     # Cell being drawn and the port labels of every drawn cell
     variable current ""
     variable pins [dict create]
@@ -117,31 +124,42 @@ proc cosyguard::pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# Lower edges of count cuts spread evenly along a span, at a pitch on the grid
-proc cosyguard::spread {start end size count} {
-    set span [expr {$end - $start}]
-    if {$count == 1} { return [list [expr {$start + ($span - $size) / 2 / 5 * 5}]] }
-    set step [expr {($span - $size) / ($count - 1) / 5 * 5}]
-    set used [expr {($count - 1) * $step + $size}]
-    set first [expr {$start + ($span - $used) / 2 / 5 * 5}]
-    set result {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend result [expr {$first + $i * $step}]
-    }
-    return $result
-}
-
-# Lower edges of a column of count cuts along [start, end]: one merged strip
-# when every cut fits at minimum pitch, else single cuts spread evenly.
-# Returns a list of {low high} pieces.
+# Split a column of count cuts along [start, end] into {low high} pieces.
+# Every cut that fits gives one strip. Fewer cuts are grouped into at most
+# column_strips strips at the minimum pitch, spread evenly along the span, so
+# that Magic fills each strip with exactly its share of the cuts. A column
+# with few cuts, or with few missing, keeps one cut or one gap to a piece.
 proc cosyguard::cut_pieces {start end size pitch count} {
-    set full [fit [expr {$end - $start}] $size $pitch]
+    variable column_strips
+    set span [expr {$end - $start}]
+    set full [fit $span $size $pitch]
     if {$count >= $full} {
         return [list [list $start $end]]
     }
+    set strips [expr {min($count, $full - $count + 1, $column_strips)}]
+
+    # Share the cuts out, the larger shares spread among the smaller
+    set shares {}
+    set total 0
+    for {set i 0} {$i < $strips} {incr i} {
+        set share [expr {($i + 1) * $count / $strips - $i * $count / $strips}]
+        lappend shares $share
+        incr total [expr {($share - 1) * $pitch + $size}]
+    }
+
+    # Lay the strips out with equal gaps, the leftover split at both ends
+    if {$strips == 1} {
+        set gap 0
+    } else {
+        set gap [expr {($span - $total) / ($strips - 1) / 5 * 5}]
+    }
+    set used [expr {$total + ($strips - 1) * $gap}]
+    set low [expr {$start + ($span - $used) / 2 / 5 * 5}]
     set result {}
-    foreach low [spread $start $end $size $count] {
-        lappend result [list $low [expr {$low + $size}]]
+    foreach share $shares {
+        set high [expr {$low + ($share - 1) * $pitch + $size}]
+        lappend result [list $low $high]
+        set low [expr {$high + $gap}]
     }
     return $result
 }

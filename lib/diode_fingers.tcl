@@ -59,6 +59,8 @@ proc cosyguard::draw_diode_fingers {kind p} {
     variable licon_pitch
     variable mcon
     variable mcon_pitch
+    variable wide_metal
+    variable wide_metal_space
     dict with p {}
     if {$kind eq "n"} {
         set finger ndiode; set finger_cut ndiodec
@@ -73,6 +75,14 @@ proc cosyguard::draw_diode_fingers {kind p} {
     set y0 $spacing
     set y1 [expr {$spacing + $length}]
 
+    # Pull the finger metal1 back to 0.28 um from the ladder when the finger
+    # or the ring is wider than 3 um (met1.3b), because the diffusion gap
+    # may be as small as 0.27 um
+    set inset 0
+    if {min($width, $length) > $wide_metal || $ring_width > $wide_metal} {
+        set inset [expr {max(0, $wide_metal_space - $spacing)}]
+    }
+
     # Draw each finger with its contacts, li, metal1 and via1
     set spans {}
     for {set i 0} {$i < $fingers} {incr i} {
@@ -85,10 +95,12 @@ proc cosyguard::draw_diode_fingers {kind p} {
         }
         rect locali $x0 $y0 $x1 $y1
         foreach x [columns [expr {$x0 + 60}] [expr {$x1 - 60}] $mcon $mcon_pitch] {
-            rect viali $x [expr {$y0 + 60}] [expr {$x + $mcon}] [expr {$y1 - 60}]
+            rect viali $x [expr {$y0 + $inset + 60}] [expr {$x + $mcon}] [expr {$y1 - $inset - 60}]
         }
-        rect metal1 $x0 $y0 $x1 $y1
-        rect via1 [expr {$x0 + 30}] [expr {$y0 + 30}] [expr {$x1 - 30}] [expr {$y1 - 30}]
+        set m0 [expr {$x0 + $inset}]
+        set m1 [expr {$x1 - $inset}]
+        rect metal1 $m0 [expr {$y0 + $inset}] $m1 [expr {$y1 - $inset}]
+        rect via1 [expr {$m0 + 30}] [expr {$y0 + $inset + 30}] [expr {$m1 - 30}] [expr {$y1 - $inset - 30}]
     }
 
     # Draw the tap stripes between fingers, joined to the ring, with their

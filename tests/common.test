@@ -28,6 +28,39 @@ test cut-pieces-all {every cut that fits gives one strip} -body {
     cosyguard::cut_pieces 0 4840 170 340 14
 } -result {{0 4840}}
 
+# Summarize a column's pieces: count, cuts at the minimum pitch, least and
+# greatest gap, and the room left at each end of the span
+proc column_summary {start end pieces} {
+    set cuts 0
+    set gaps {}
+    foreach piece $pieces {
+        incr cuts [cosyguard::fit [expr {[lindex $piece 1] - [lindex $piece 0]}] 170 340]
+    }
+    foreach low [lrange $pieces 0 end-1] high [lrange $pieces 1 end] {
+        lappend gaps [expr {[lindex $high 0] - [lindex $low 1]}]
+    }
+    list [llength $pieces] $cuts [tcl::mathfunc::min {*}$gaps] [tcl::mathfunc::max {*}$gaps] \
+        [expr {[lindex $pieces 0 0] - $start}] [expr {$end - [lindex $pieces end 1]}]
+}
+
+test cut-pieces-strips {283 cuts where 290 fit give 8 strips with one cut missing between each} -body {
+    column_summary 80 98550 [cosyguard::cut_pieces 80 98550 170 340 283]
+} -result {8 283 515 515 0 5}
+
+test cut-pieces-bound {145 cuts where 290 fit give 16 strips spread along the span} -body {
+    column_summary 80 98550 [cosyguard::cut_pieces 80 98550 170 340 145]
+} -result {16 145 3455 3455 30 35}
+
+test cut-pieces-one-missing {289 cuts where 290 fit give two strips} -body {
+    column_summary 80 98550 [cosyguard::cut_pieces 80 98550 170 340 289]
+} -result {2 289 550 550 0 0}
+
+test cut-pieces-shares {18 cuts where 40 fit give 16 strips, two of them pairs} -body {
+    lmap piece [cosyguard::cut_pieces 0 13430 170 340 18] {
+        expr {([lindex $piece 1] - [lindex $piece 0] - 170) / 340 + 1}
+    }
+} -result {1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 2}
+
 # Split a span at a pitch, one strip only at the minimum pitch
 test pitch-pieces-minimum {the minimum pitch gives one strip} -body {
     cosyguard::pitch_pieces 0 2000 170 340 340

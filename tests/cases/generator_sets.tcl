@@ -6,7 +6,8 @@
 # either name for it.
 
 # Clamps: two that put G on the body ring, three that broke LU.2, the
-# least and most sets and two between
+# least and most sets, two between, and the widest stripes at the least
+# gate length, whose metal1 straps are wider than 3 um and 0.3 um apart
 set clamp_sets {
     clamp_ring2 {cell {clamp_nfet -fingers 4 -width 5 -length 1 -ring_width 2}}
     clamp_rows2 {cell {clamp_nfet -fingers 12 -blocks 1 -rows 2 -width 9.455 -length 8.88 -ring_width 3.755}}
@@ -21,10 +22,13 @@ set clamp_sets {
         -drain_contacts 12 -source_contacts 9 -ring_width 0.85 -body_pitch 0.51 -bus_width 3.5}}
     clamp_mid_b {cell {clamp_nfet -fingers 10 -blocks 2 -rows 3 -width 13.5 -length 2.5 -stripe 1.2
         -ring_width 1.6 -body_pitch 1.1 -bus_width 6}}
+    clamp_wide_strap {cell {clamp_nfet -fingers 4 -blocks 2 -width 5 -length 0.5 -stripe 4 -ring_width 5}}
 }
 
-# Diode arrays: the least and most sets, two between, and the ring pitch
-# and finger contact counts of the small samples
+# Diode arrays: the least and most sets, two between, the ring pitch and
+# finger contact counts of the small samples, the least finger and ring
+# widths past 3 um and the widest of both at the least spacing, where metal1
+# needs 0.28 um (met1.3b), and nearly full contact columns on long fingers
 set diode_sets {
     pw2nd_least {cell {diode_pw2nd_array -fingers 1 -width 0.5 -length 1 -spacing 0.27
         -finger_contacts 1 -ring_width 0.41 -ring_pitch 0.34 -bus_width 0.5}}
@@ -46,6 +50,15 @@ set diode_sets {
         -ring_width 1.25 -ring_pitch 3.3 -bus_width 1.5}}
     pd2nw_pitch {cell {diode_pd2nw_array -fingers 2 -width 1 -length 5 -ring_pitch 0.68}}
     pd2nw_contacts {cell {diode_pd2nw_array -fingers 2 -width 1 -length 5 -finger_contacts 6}}
+
+    pw2nd_wide_finger {cell {diode_pw2nd_array -fingers 1 -width 3.005 -length 5}}
+    pw2nd_wide_ring {cell {diode_pw2nd_array -fingers 2 -width 1 -length 5 -ring_width 3.005}}
+    pw2nd_wide_short {cell {diode_pw2nd_array -fingers 2 -width 10 -length 3.005 -spacing 0.275}}
+    pd2nw_wide_finger {cell {diode_pd2nw_array -fingers 1 -width 3.005 -length 5}}
+    pd2nw_wide_ring {cell {diode_pd2nw_array -fingers 2 -width 0.5 -length 1 -ring_width 3.005
+        -finger_contacts 1}}
+    pw2nd_wide_most {cell {diode_pw2nd_array -fingers 3 -width 10 -length 100 -ring_width 5 -bus_width 50}}
+    pd2nw_partial {cell {diode_pd2nw_array -fingers 15 -width 8.56 -length 98.63 -finger_contacts 283}}
 }
 
 # Guard rings: the pad ring at its own pitch, a thick p+ ring around a
@@ -89,10 +102,10 @@ set ring_sets {
     }
 }
 
-# MOS arrays of each type: the least and most sets and two between. The
-# most sets meet the width limit that the ring's contact rows set, and
-# mos_p_mid_b the one that its side columns set. The last set puts a
-# pfet's well inside a p+ ring.
+# MOS arrays of each type: the least and most sets, two between, and the
+# widest stripes at the least gate length. The most sets meet the width
+# limit that the ring's contact rows set, and mos_p_mid_b the one that its
+# side columns set. The last set puts a pfet's well inside a p+ ring.
 set mos_sets {
     mos_n_least {cell {mos_array -type n -fingers 2 -width 0.42 -length 0.5 -stripe 0.41
         -drain_contacts 1 -source_contacts 1 -ring_width 0.41 -ring_pitch 0.34 -bus_width 0.5}}
@@ -102,6 +115,7 @@ set mos_sets {
         -drain_contacts 100 -source_contacts 40 -ring_width 0.85 -ring_pitch 0.51 -bus_width 3.5}}
     mos_n_mid_b {cell {mos_array -type n -fingers 10 -width 7.25 -length 20 -stripe 1.2
         -ring_width 1.6 -ring_pitch 1.1 -bus_width 6}}
+    mos_n_wide_strap {cell {mos_array -type n -fingers 4 -width 5 -length 0.5 -stripe 4 -ring_width 5}}
 
     mos_p_least {cell {mos_array -type p -fingers 2 -width 0.42 -length 0.5 -stripe 0.41
         -drain_contacts 1 -source_contacts 1 -ring_width 0.41 -ring_pitch 0.34 -bus_width 0.5}}
@@ -111,6 +125,7 @@ set mos_sets {
         -drain_contacts 12 -source_contacts 9 -ring_width 2.6 -ring_pitch 0.72 -bus_width 12}}
     mos_p_mid_b {cell {mos_array -type p -fingers 2 -width 50 -length 13.08 -stripe 0.41
         -ring_width 0.41 -ring_pitch 1.9 -bus_width 1.5}}
+    mos_p_wide_strap {cell {mos_array -type p -fingers 4 -width 5 -length 0.5 -stripe 4 -ring_width 5}}
 
     ring_pt_pmos {
         cell {mos_array -type p -fingers 4 -width 3 -length 0.5}

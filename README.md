@@ -61,6 +61,8 @@ diode_pw2nd_array: -width must be a length in um from 0.5 to 10 on the 0.005 um 
 
 Every ring and tap stripe is contacted at its pitch parameter in both directions. A ring holds a row of contacts 0.12 um inside its inner edge (centred in a ring narrower than 0.41 um), and as many more rows outward as fit at the pitch, so a wide ring keeps its contacts as close to the devices inside as a narrow one. At the minimum pitch of 0.34 um each row is drawn as one strip, which Magic fills with contacts, and at a wider pitch each contact is drawn on its own.
 
+The fingers of the diode arrays and the drain and source stripes of `clamp_nfet` and `mos_array` hold their contacts in columns along their length, at the minimum pitch. A full column is one strip. A column with fewer contacts than fit is drawn as at most 16 strips at the minimum pitch, spread evenly from one end of the column to the other, and each strip holds its share of the contacts, so the GDS carries exactly the count you asked for and the cell holds few more shapes than a full one. The number of strips is the least of 16, the contact count and one more than the number of missing contacts, so a column of a few contacts keeps single contacts and a nearly full column has one missing contact between each pair of strips.
+
 The diode arrays return the junction area and perimeter and the contact counts that they drew, and `clamp_nfet` and `mos_array` return the total gate width and the drain and source contact counts. Save a cell with Magic's `writeall` or `gds write`.
 
 | Generator | Draws | Ports |
@@ -73,7 +75,7 @@ The diode arrays return the junction area and perimeter and the contact counts t
 
 ### Diode arrays
 
-Both diode generators take the same parameters.
+Both diode generators take the same parameters. When a finger is wider and longer than 3 um, or the ring is wider than 3 um, the finger's metal1 is drawn 0.28 um clear of the metal1 of the taps around it (met1.3b), so with a `-spacing` of 0.27 um or 0.275 um it is drawn 0.01 um or 0.005 um inside each edge of the finger.
 
 | Parameter | Range | Default | Sets |
 |---|---|---|---|
