@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Finger-current spread of the rail clamp
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval fingers {
     variable model sky130_fd_pr__nfet_g5v0d10v5
     variable width 23.5
@@ -9,7 +11,6 @@ namespace eval fingers {
     variable rises {2 10}
     variable stop 60e-9
     variable sum_limit 0.01
-    variable number {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
 # Take the net of a node, the part before "__", as signoff names net pieces
@@ -72,7 +73,6 @@ proc fingers::terminals {kind} {
 # Tell whether an instance has a group's size, failing on a size that is no
 # number. A diode's width and length are held as its area and perimeter.
 proc fingers::sized {group name parameters line original} {
-    variable number
     set width [dict get $group width]
     set length [dict get $group length]
     if {[dict get $group kind] eq "nfet"} {
@@ -81,7 +81,7 @@ proc fingers::sized {group name parameters line original} {
         set wanted [dict create area [expr {$width * $length}] perim [expr {2 * ($width + $length)}]]
     }
     dict for {key value} $wanted {
-        if {![dict exists $parameters $key] || ![regexp $number [dict get $parameters $key]]} {
+        if {![dict exists $parameters $key] || ![regexp $wrdata::pattern [dict get $parameters $key]]} {
             error "fingers: cannot read $key of $name at line $line: $original"
         }
     }
@@ -212,39 +212,9 @@ proc fingers::rewrite_groups {text groups} {
 # Read a wrdata file written with wr_singlescale and wr_vecnames into a dict
 # of the column names and the rows
 proc fingers::read_currents {path} {
-    variable number
-    if {![file readable $path]} { error "fingers: cannot read '$path'" }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set names {}
-    set rows {}
-    set line 0
-    set last ""
-    foreach text $lines {
-        incr line
-        set words [regexp -all -inline {\S+} $text]
-        if {[llength $words] == 0} { continue }
-        if {[llength $names] == 0} {
-            if {[lindex $words 0] ne "time" || [llength $words] < 2} {
-                error "fingers: '$path' does not start with a line of column names"
-            }
-            set names [string tolower $words]
-            continue
-        }
-        if {[llength $words] != [llength $names]} {
-            error "fingers: line $line of '$path' has [llength $words] columns, not [llength $names]"
-        }
-        foreach word $words {
-            if {![regexp $number $word]} { error "fingers: line $line of '$path' holds '$word', not a number" }
-        }
-        set time [lindex $words 0]
-        if {$last ne "" && $time <= $last} { error "fingers: time does not rise at line $line of '$path'" }
-        set last $time
-        lappend rows $words
-    }
-    if {[llength $rows] < 2} { error "fingers: '$path' holds fewer than two points" }
-    return [dict create names $names rows $rows]
+    set table [wrdata::named fingers $path 1]
+    dict set table names [string tolower [dict get $table names]]
+    return $table
 }
 
 # Find the time point of the largest total finger current, and the current of

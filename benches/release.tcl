@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Hold and release of the rail clamp under a zap
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval release {
     # Hysteresis in V around GATE = VDD / 2, so that noise near the
     # crossing is not counted as a second release
@@ -9,33 +11,7 @@ namespace eval release {
 
 # Read a wrdata file of time, rail, time, gate into a list of {t rail gate}
 proc release::read_zap {path} {
-    if {![file readable $path]} { error "release: cannot read '$path'" }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set points {}
-    set number 0
-    set last ""
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} { continue }
-        if {[llength $words] != 4} {
-            error "release: line $number of '$path' has [llength $words] columns, not 4"
-        }
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                error "release: line $number of '$path' holds '$word', not a number"
-            }
-        }
-        lassign $words t rail t2 gate
-        if {$t != $t2} { error "release: line $number of '$path' has two times, $t and $t2" }
-        if {$last ne "" && $t < $last} { error "release: time runs backwards at line $number of '$path'" }
-        set last $t
-        lappend points [list $t $rail $gate]
-    }
-    if {[llength $points] < 2} { error "release: '$path' holds fewer than two points" }
-    return $points
+    wrdata::paired release $path 2
 }
 
 # Peak rail, the releases after the peak, the first release time and the

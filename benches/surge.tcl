@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Peaks of the IEC-like and CDM zaps
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval surge {
     # Time of the IEC-like current figure after the step's start, in s
     variable late 30e-9
@@ -9,20 +11,10 @@ namespace eval surge {
 # Read a wrdata file written with wr_singlescale and wr_vecnames into a dict
 # of time and each named vector, as lists
 proc surge::read_wave {path names} {
-    if {![file readable $path]} { error "surge: cannot read '$path'" }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set table [wrdata::named surge $path]
 
     # Find each vector's column from the header
-    set header ""
-    set number 0
-    foreach line $lines {
-        incr number
-        set header [regexp -all -inline {\S+} $line]
-        if {[llength $header] > 0} { break }
-    }
-    if {[lindex $header 0] ne "time"} { error "surge: '$path' has no header of vector names starting with time" }
+    set header [dict get $table names]
     set columns [dict create time 0]
     foreach name $names {
         set column [lsearch -exact $header $name]
@@ -30,28 +22,12 @@ proc surge::read_wave {path names} {
         dict set columns $name $column
     }
 
-    # Keep the named columns of every data line
+    # Keep the named columns of every row
     set wave [dict create]
     dict for {name column} $columns { dict set wave $name {} }
-    set last ""
-    foreach line [lrange $lines $number end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} { continue }
-        if {[llength $words] != [llength $header]} {
-            error "surge: line $number of '$path' has [llength $words] columns, not [llength $header]"
-        }
-        foreach word $words {
-            if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $word]} {
-                error "surge: line $number of '$path' holds '$word', not a number"
-            }
-        }
-        set t [lindex $words 0]
-        if {$last ne "" && $t < $last} { error "surge: time runs backwards at line $number of '$path'" }
-        set last $t
-        dict for {name column} $columns { dict lappend wave $name [lindex $words $column] }
+    foreach row [dict get $table rows] {
+        dict for {name column} $columns { dict lappend wave $name [lindex $row $column] }
     }
-    if {[llength [dict get $wave time]] < 2} { error "surge: '$path' holds fewer than two points" }
     return $wave
 }
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Quasi-static I-V of the pad under TLP
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval tlp {
     # Open and close of the averaging window, as fractions of the pulse
     # width, after Design and characterization of system level electrostatic
@@ -13,46 +15,12 @@ namespace eval tlp {
     variable fewest 3
 
     variable table tlp_iv.txt
-    variable pattern {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$}
-}
-
-# Fail on a word that is not a plain number
-proc tlp::check_number {word path number} {
-    variable pattern
-    if {![regexp $pattern $word]} {
-        error "tlp: line $number of '$path' holds '$word', not a number"
-    }
 }
 
 # Read a wrdata file of time, vpad, time, itlp, time, vcore into a list of
 # {t vpad itlp vcore}
 proc tlp::read_pulse {path} {
-    if {![file readable $path]} { error "tlp: cannot read '$path'" }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set points {}
-    set number 0
-    set last ""
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} { continue }
-        if {[llength $words] != 6} {
-            error "tlp: line $number of '$path' has [llength $words] columns, not 6"
-        }
-        foreach word $words { check_number $word $path $number }
-        lassign $words t vpad t2 current t3 vcore
-        if {$t != $t2 || $t != $t3} {
-            error "tlp: line $number of '$path' has unequal times $t, $t2 and $t3"
-        }
-        if {$last ne "" && $t < $last} { error "tlp: time runs backwards at line $number of '$path'" }
-        set last $t
-        lappend points [list $t $vpad $current $vcore]
-    }
-    if {[llength $points] < 2} { error "tlp: '$path' holds fewer than two points" }
-    return $points
+    wrdata::paired tlp $path 3
 }
 
 # Give the value of column at time t, by linear interpolation
@@ -192,10 +160,7 @@ proc tlp::read_table {path} {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} { continue }
-        if {[llength $words] != 4} {
-            error "tlp: line $number of '$path' has [llength $words] columns, not 4"
-        }
-        foreach word $words { check_number $word $path $number }
+        wrdata::check_line tlp $path $number $words 4
         lappend rows $words
     }
     if {[llength $rows] < 2} { error "tlp: '$path' holds [llength $rows] points, fewer than two" }
@@ -236,7 +201,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         lassign $argv start width
         foreach {name value} [list start $start width $width] {
-            if {![regexp $tlp::pattern $value] || $value < 0} {
+            if {![regexp $wrdata::pattern $value] || $value < 0} {
                 error "tlp: the pulse $name '$value' is not a number of seconds"
             }
         }

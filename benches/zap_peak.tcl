@@ -1,37 +1,13 @@
 #!/usr/bin/env tclsh
 # Worst rise of a pad zap
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval zap_peak {}
 
 # Read a wrdata file of time, vcore, time, vpad into a list of {t vcore vpad}
 proc zap_peak::read_zap {path} {
-    if {![file readable $path]} { error "zap_peak: cannot read '$path'" }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set points {}
-    set number 0
-    set last ""
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} { continue }
-        if {[llength $words] != 4} {
-            error "zap_peak: line $number of '$path' has [llength $words] columns, not 4"
-        }
-        foreach word $words {
-            if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $word]} {
-                error "zap_peak: line $number of '$path' holds '$word', not a number"
-            }
-        }
-        lassign $words t vcore t2 vpad
-        if {$t != $t2} { error "zap_peak: line $number of '$path' has two times, $t and $t2" }
-        if {$last ne "" && $t < $last} { error "zap_peak: time runs backwards at line $number of '$path'" }
-        set last $t
-        lappend points [list $t $vcore $vpad]
-    }
-    if {[llength $points] < 2} { error "zap_peak: '$path' holds fewer than two points" }
-    return $points
+    wrdata::paired zap_peak $path 2
 }
 
 # Peak vcore and vpad of one zap

@@ -265,7 +265,7 @@ test fingers-missing-column {a finger with no column fails} -body {
 
 test fingers-no-header {currents without column names fail} -body {
     case_peak three_no_header.txt
-} -returnCodes error -match glob -result {*does not start with a line of column names}
+} -returnCodes error -match glob -result {*three_no_header.txt' has no header of vector names starting with time}
 
 test fingers-columns {a row with too few columns fails} -body {
     case_peak three_columns.txt

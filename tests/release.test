@@ -104,6 +104,11 @@ test release-garbled {a value that is not a number fails} -body {
     figures garbled.txt
 } -returnCodes error -match glob -result {*not a number*}
 
+test release-nan {a nan that ngspice wrote fails} -body {
+    makeFile " 0 0 0 0\n 1e-8 nan 1e-8 1.0\n 2e-8 1 2e-8 1\n" nan.txt
+    figures nan.txt
+} -returnCodes error -match glob -result {*line 2 of *nan.txt' holds 'nan', not a number}
+
 test release-columns {a line of three columns fails} -body {
     makeFile " 0 0 0 0\n 1e-8 1.0 1e-8\n" columns.txt
     figures columns.txt
@@ -117,7 +122,7 @@ test release-backwards {time running backwards fails} -body {
 test release-two-times {two different times on one line fail} -body {
     makeFile " 0 0 0 0\n 1e-8 1 2e-8 1\n" twotimes.txt
     figures twotimes.txt
-} -returnCodes error -match glob -result {*two times*}
+} -returnCodes error -match glob -result {*unequal times 1e-8 and 2e-8}
 
 # Run as signoff does, and stop on bad arguments
 test release-script {the script prints the figures of each file} -body {

@@ -115,7 +115,7 @@ test zap-sum-bypass {DDN's breakdown current in PS comes off both references} -b
 # Fail on currents that give no peak or cannot be read
 test zap-input-empty {an empty currents file fails} -body {
     case_measure empty.txt ps
-} -returnCodes error -match glob -result {*empty.txt' holds fewer than two points}
+} -returnCodes error -match glob -result {*empty.txt' has no header of vector names starting with time}
 
 test zap-input-garbled {a nan in the currents fails} -body {
     case_measure garbled.txt ps
@@ -242,7 +242,7 @@ proc run_copy {body netlist} {
     global root
     set folder [check_root $body]
     file mkdir [file join $folder benches] [file join $folder run]
-    foreach name {zap_metal.tcl fingers.tcl} {
+    foreach name {zap_metal.tcl fingers.tcl wrdata.tcl} {
         file copy [file join $root benches $name] [file join $folder benches $name]
     }
     set code [catch {exec env SIGNOFF_NETLIST=$netlist SIGNOFF_HEADER=$netlist SIGNOFF_DIR=[file join $folder run] \

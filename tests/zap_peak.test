@@ -113,7 +113,7 @@ test zap_peak-backwards {time running backwards fails} -body {
 test zap_peak-two-times {two different times on one line fail} -body {
     makeFile " 0 0 0 0\n 1.5e-6 1 1.4e-6 1\n" twotimes.txt
     worst_of {twotimes.txt}
-} -returnCodes error -match glob -result {*two times*}
+} -returnCodes error -match glob -result {*unequal times 1.5e-6 and 1.4e-6}
 
 # Run as signoff does, and stop on bad arguments
 test zap_peak-script {the script prints the worse rise of its files} -body {
