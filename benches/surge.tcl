@@ -39,11 +39,15 @@ proc surge::check_length {wave length path} {
     }
 }
 
-# Give the largest magnitude of a vector and its time, the first of equals
+# Give the largest magnitude of a vector and its time, the first of equals.
+# The first sample stands as the peak until a larger one, so a vector that
+# stays at 0 peaks at its first time.
 proc surge::peak {wave name} {
-    set best -1
-    set when ""
-    foreach t [dict get $wave time] value [dict get $wave $name] {
+    set times [dict get $wave time]
+    set values [dict get $wave $name]
+    set best [expr {abs([lindex $values 0])}]
+    set when [lindex $times 0]
+    foreach t $times value $values {
         if {abs($value) > $best} {
             set best [expr {abs($value)}]
             set when $t

@@ -58,6 +58,19 @@ test iec-30ns-after-sample {30 ns falls 1 ps after a sample} -body {
     lindex [short_case short_after_sample.txt] 2
 } -result 1.999001
 
+# Take a probe at either end sample, and fail one just outside
+test iec-value-first-sample {a probe at the first sample gives its value} -body {
+    surge::value_at {time {0 1e-8} x {5 6}} x 0 probe
+} -result 5
+
+test iec-value-last-sample {a probe at the last sample gives its value} -body {
+    surge::value_at {time {0 1e-8} x {5 6}} x 1e-8 probe
+} -result 6
+
+test iec-value-before-first {a probe 1 ps before the first sample fails} -body {
+    surge::value_at {time {1e-9 1e-8} x {5 6}} x 0.999e-9 probe
+} -returnCodes error -match glob -result {*'probe' starts at 1e-9 s, after 9.99e-10 s}
+
 test iec-negative {a negative zap gives positive figures per kV} -body {
     short_case short_negative.txt
 } -result {3.000000 0 1.500000}
@@ -107,6 +120,14 @@ test iec-cut-line {a line short of a column fails} -body {
 test iec-no-header {a file without vector names fails} -body {
     short_case short_no_header.txt
 } -returnCodes error -match glob -result {*no header*}
+
+test iec-header-time-alone {a first line of time alone is no header} -body {
+    short_case short_time_alone.txt
+} -returnCodes error -match glob -result {*short_time_alone.txt' has no header*}
+
+test iec-header-word-alone {a first line of one vector name is no header} -body {
+    short_case short_word_alone.txt
+} -returnCodes error -match glob -result {*short_word_alone.txt' has no header*}
 
 test iec-no-current {a file without the short-circuit current fails} -body {
     short_case short_no_current.txt
@@ -168,6 +189,15 @@ test cdm-below-row {a core peak of 6.49999 V prints below 6.5} -body {
     set line [lindex [split [surge::cdm [list [file join [temporaryDirectory] below.txt] [file join [temporaryDirectory] low.txt]] 10e-9] \n] 0]
     list $line [expr {[lindex $line 2] < 6.5}]
 } -result {{vcore_v = 6.499990} 1}
+
+# Print a pad current that stays at 0 with the first sample's time
+test cdm-zero-current {a pad current of 0 throughout prints 0 A at 0 ns} -body {
+    lrange [split [cdm_case {cdm_zero.txt}] \n] 4 5
+} -result {{ipad_a = 0.000000} {# ipad_a from cdm_zero.txt, 0.5 kV, at 0.000 ns}}
+
+test cdm-zero-current-second {a zero pad current second leaves the first file's peak} -body {
+    lrange [split [cdm_case {cdm_pos.txt cdm_zero.txt}] \n] 4 5
+} -result {{ipad_a = 12.000000} {# ipad_a from cdm_pos.txt, 0.5 kV, at 0.400 ns}}
 
 test cdm-short-length {a zap that ends 1 ps before the run length fails} -body {
     cdm_case {cdm_pos.txt cdm_neg.txt} 10.001e-9
