@@ -108,9 +108,13 @@ def region(layout, top, pair):
     return db.Region(top.begin_shapes_rec(index))
 
 
-def sides(box):
-    """Long axis of a box: 'y' for a box taller than wide."""
-    return "y" if box.height() >= box.width() else "x"
+def axes(box):
+    """Long axes of a box: 'y' for a box taller than wide, both for a square."""
+    if box.height() > box.width():
+        return ("y",)
+    if box.width() > box.height():
+        return ("x",)
+    return ("x", "y")
 
 
 def across_gap(first, second, axis):
@@ -122,6 +126,13 @@ def across_gap(first, second, axis):
     if min(first.right, second.right) <= max(first.left, second.left):
         return None
     return max(second.bottom - first.top, first.bottom - second.top)
+
+
+def grown_across(box, axis, grow):
+    """A box grown across an axis on both sides."""
+    if axis == "y":
+        return db.Box(box.left - grow, box.bottom, box.right + grow, box.top)
+    return db.Box(box.left, box.bottom - grow, box.right, box.top + grow)
 
 
 def fingers_of(group, layers, dbu):
@@ -167,17 +178,15 @@ def stripes_of(group, fingers, layers):
         taps = ((layers["tap"] - layers["nwell"]) & layers["psdm"])
     band = db.Region()
     for box in fingers:
-        if sides(box) == "y":
-            band.insert(db.Box(box.left - beside, box.bottom, box.right + beside, box.top))
-        else:
-            band.insert(db.Box(box.left, box.bottom - beside, box.right, box.top + beside))
+        for axis in axes(box):
+            band.insert(grown_across(box, axis, beside))
     band.merge()
     for polygon in (taps & band).merged().each():
         box = polygon.bbox()
         faced = 0
         for finger in fingers:
-            gap = across_gap(box, finger, sides(finger))
-            if gap is not None and 0 <= gap <= beside:
+            gaps = [across_gap(box, finger, axis) for axis in axes(finger)]
+            if any(gap is not None and 0 <= gap <= beside for gap in gaps):
                 faced += 1
         if faced:
             stripes.append((box, faced / 2.0))
@@ -185,22 +194,21 @@ def stripes_of(group, fingers, layers):
 
 
 def clip_boxes(stripes, dbu):
-    """Each stripe's box grown across its axis by half the gap to its nearest neighbour."""
+    """Each stripe's box grown across its axes by half the gap to its nearest neighbour."""
     clips = []
     for index, (box, _) in enumerate(stripes):
-        axis = sides(box)
-        nearest = None
-        for other, (neighbour, _) in enumerate(stripes):
-            if other == index:
-                continue
-            gap = across_gap(box, neighbour, axis)
-            if gap is not None and gap > 0 and (nearest is None or gap < nearest):
-                nearest = gap
-        grow = nearest // 2 if nearest is not None else round(BESIDE / dbu)
-        if axis == "y":
-            clips.append(db.Box(box.left - grow, box.bottom, box.right + grow, box.top))
-        else:
-            clips.append(db.Box(box.left, box.bottom - grow, box.right, box.top + grow))
+        clip = box
+        for axis in axes(box):
+            nearest = None
+            for other, (neighbour, _) in enumerate(stripes):
+                if other == index:
+                    continue
+                gap = across_gap(box, neighbour, axis)
+                if gap is not None and gap > 0 and (nearest is None or gap < nearest):
+                    nearest = gap
+            grow = nearest // 2 if nearest is not None else round(BESIDE / dbu)
+            clip = clip + grown_across(box, axis, grow)
+        clips.append(clip)
     return clips
 
 
@@ -220,6 +228,14 @@ def cross_section(metal, clip, axis):
         lengths = [band.width() for band in bands]
     widths = [(metal & db.Region(band)).area() / length for band, length in zip(bands, lengths)]
     widths = [width for width in widths if width > 0]
+    return min(widths) if widths else None
+
+
+def strap_width(metal, clip, box):
+    """Cross-section of a strap across its stripe's axis. A square stripe has no
+    axis, so the narrower of its two cross-sections is taken."""
+    widths = [cross_section(metal, clip, axis) for axis in axes(box)]
+    widths = [width for width in widths if width is not None]
     return min(widths) if widths else None
 
 
@@ -543,7 +559,7 @@ def judge(gds, currents):
             index = piece.get("stripe")
             if key in own:
                 amps = max(amps, stripes[index][1] * shares[(level, owners[index])])
-                width = cross_section(db.Region(piece["polygon"]), clips[index], sides(stripes[index][0]))
+                width = strap_width(db.Region(piece["polygon"]), clips[index], stripes[index][0])
                 what = f"{owners[index]} strap"
             elif amps > 0:
                 width = narrowest(piece["polygon"])

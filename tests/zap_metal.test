@@ -18,6 +18,7 @@ file mkdir $zap_scratch
 #   m1..m5|via1..via4 X0 Y0 X1 Y1
 #   pin LEVEL X0 Y0 X1 Y1        pin box on a metal level
 #   label NET LEVEL X Y          text on a metal level
+# A third argument "swap" draws the case with x and y swapped.
 set zap_draw {
 import os
 import sys
@@ -28,7 +29,10 @@ LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20)
           "psdm": (94, 20), "diode": (81, 23), "mcon": (67, 44), "m1": (68, 20), "m2": (69, 20),
           "m3": (70, 20), "m4": (71, 20), "m5": (72, 20), "via1": (68, 44), "via2": (69, 44),
           "via3": (70, 44), "via4": (71, 44)}
-source, target = sys.argv[1:]
+if len(sys.argv) not in (3, 4) or sys.argv[3:] not in ([], ["swap"]):
+    sys.exit("usage: draw CASE GDS [swap]")
+source, target = sys.argv[1:3]
+swap = sys.argv[3:] == ["swap"]
 layout = db.Layout()
 layout.dbu = 0.001
 cell = layout.create_cell(os.path.splitext(os.path.basename(target))[0])
@@ -37,7 +41,10 @@ cell = layout.create_cell(os.path.splitext(os.path.basename(target))[0])
 def box(words):
     if len(words) != 4:
         raise ValueError
-    return db.Box(*(round(float(word) * 1000) for word in words))
+    left, bottom, right, top = (round(float(word) * 1000) for word in words)
+    if swap:
+        return db.Box(bottom, left, top, right)
+    return db.Box(left, bottom, right, top)
 
 
 def put(name, shape):
@@ -72,7 +79,8 @@ for number, line in enumerate(open(source), 1):
         elif keyword == "pin":
             cell.shapes(layout.layer(67 + int(words[1]), 16)).insert(box(words[2:]))
         elif keyword == "label" and len(words) == 5:
-            spot = db.Trans(round(float(words[3]) * 1000), round(float(words[4]) * 1000))
+            x, y = (round(float(word) * 1000) for word in words[3:])
+            spot = db.Trans(y, x) if swap else db.Trans(x, y)
             cell.shapes(layout.layer(67 + int(words[2]), 5)).insert(db.Text(words[1], spot))
         else:
             raise ValueError
@@ -81,11 +89,11 @@ for number, line in enumerate(open(source), 1):
 layout.write(target)
 }
 
-proc zap_gds {name} {
+proc zap_gds {name {swap {}}} {
     global python zap_draw zap_cases zap_scratch
-    set gds [file join $zap_scratch $name.gds]
+    set gds [file join $zap_scratch $name[expr {$swap eq "swap" ? "_swap" : ""}].gds]
     if {![file exists $gds]} {
-        exec $python -c $zap_draw [file join $zap_cases $name.txt] $gds
+        exec $python -c $zap_draw [file join $zap_cases $name.txt] $gds {*}$swap
     }
     return $gds
 }
@@ -101,9 +109,9 @@ proc zap_figure {gds currents {level 1kv}} {
     return $figure
 }
 
-proc zap_case {layout currents} {
+proc zap_case {layout currents {swap {}}} {
     global zap_cases
-    return [zap_figure [zap_gds $layout] [file join $zap_cases $currents.currents]]
+    return [zap_figure [zap_gds $layout $swap] [file join $zap_cases $currents.currents]]
 }
 
 # Run the check where it must fail, and return its message
@@ -169,6 +177,46 @@ test zap-nfet-shared-drain {a drain stripe between two gates carries two shares}
 test zap-tap-stripe {a tap stripe between two fingers carries half of each, an outer one half of one} -body {
     near [zap_case tap tap] [expr {0.5 / 0.02}]
 } -result 1
+
+# Read the same figure with x and y swapped, and rate a square finger,
+# which has no long axis, the same way in both
+test zap-tap-stripe-swap {the tap case drawn with x and y swapped reads the same 25 um/A} -body {
+    near [zap_case tap tap swap] [expr {0.5 / 0.02}]
+} -result 1
+
+test zap-square {a 0.8 um strap over a square finger reads 0.8 um wide} -body {
+    near [zap_case square square] [expr {0.8 / 0.05}]
+} -result 1
+
+test zap-square-swap {the square finger drawn with x and y swapped reads 0.8 um wide too} -body {
+    near [zap_case square square swap] [expr {0.8 / 0.05}]
+} -result 1
+
+test zap-square-links {two 0.4 um links just past a square finger are rated as part of its strap} -body {
+    near [zap_case square_links square] [expr {0.8 / 0.05}]
+} -result 1
+
+test zap-square-links-swap {the same links drawn with x and y swapped are rated the same} -body {
+    near [zap_case square_links square swap] [expr {0.8 / 0.05}]
+} -result 1
+
+test zap-tap-square {tap stripes beside square fingers carry half of each finger they face} -body {
+    near [zap_case tap_square tap_square] [expr {0.5 / 0.02}]
+} -result 1
+
+test zap-tap-square-swap {the same tap stripes drawn with x and y swapped are found and read the same} -body {
+    near [zap_case tap_square tap_square swap] [expr {0.5 / 0.02}]
+} -result 1
+
+foreach {layout currents} {
+    single single_under two two two_swapped two dr8 dr8_measured neck neck
+    stub stub nfet nfet tap tap loop loop square square square_links square
+    tap_square tap_square
+} {
+    test zap-swap-$layout "$layout.txt drawn with x and y swapped reads the same figure" -body {
+        expr {[zap_case $layout $currents swap] == [zap_case $layout $currents]}
+    } -result 1
+}
 
 # Two links in parallel carry about half the finger each. The check judges
 # only metal that current must pass, so this case is a listed miss.
