@@ -17,7 +17,7 @@ def region(layout, top, pair):
 
 
 def main(arguments):
-    if len(arguments) != 1:
+    if len(arguments) != 1 or arguments[0].startswith("-"):
         sys.stderr.write("usage: cuts.py GDS\n")
         return 2
     layout = db.Layout()

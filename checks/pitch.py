@@ -32,7 +32,8 @@ def nearest_steps(centres):
 
 
 def main(arguments):
-    if len(arguments) not in (2, 3) or arguments[1] not in IMPLANT or arguments[2:] not in ([], ["thick"]):
+    if len(arguments) not in (2, 3) or arguments[0].startswith("-") or arguments[1] not in IMPLANT \
+            or arguments[2:] not in ([], ["thick"]):
         sys.stderr.write(USAGE)
         return 2
     path, kind = arguments[0], arguments[1]

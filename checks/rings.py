@@ -141,11 +141,11 @@ def netlist_devices(path):
 def main(arguments):
     netlist = None
     if arguments[:1] == ["--netlist"]:
-        if len(arguments) < 2:
+        if len(arguments) < 2 or arguments[1].startswith("-"):
             sys.stderr.write(USAGE)
             return 2
         netlist, arguments = arguments[1], arguments[2:]
-    if not arguments:
+    if not arguments or any(path.startswith("-") for path in arguments):
         sys.stderr.write(USAGE)
         return 2
     total = 0

@@ -585,7 +585,7 @@ def judge(gds, currents):
 def main(arguments):
     options = {}
     while arguments:
-        if len(arguments) < 2 or arguments[0] not in ("--gds", "--currents"):
+        if len(arguments) < 2 or arguments[0] not in ("--gds", "--currents") or arguments[0] in options:
             sys.stderr.write(USAGE)
             return 2
         options[arguments[0]] = arguments[1]

@@ -258,4 +258,45 @@ test contacts-gds-garbled {a file that is not a GDS fails} -body {
     }
 } -returnCodes error -match glob -result {*cannot read*}
 
+# Exit 1 on a layout that cannot be read and 2 on a wrong command line
+proc cuts_status {args} {
+    global root
+    set code 0
+    if {[catch {exec [python_exe] [file join $root checks cuts.py] {*}$args} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} { set code [lindex $status 2] }
+    }
+    set message [lindex [split $message \n] end]
+    puts "  cuts.py [lmap word $args {file tail $word}]: exit $code, $message"
+    return [list $code $message]
+}
+
+test contacts-cuts-garbled-status {cuts.py exits 1 on a file that is not a GDS} -body {
+    set gds [makeFile "not a stream file" garbled_status.gds]
+    try {
+        lassign [cuts_status $gds] code message
+    } finally {
+        removeFile garbled_status.gds
+    }
+    list $code [string match "cuts: cannot read *garbled_status.gds: *" $message]
+} -result {1 1}
+
+test contacts-cuts-missing-status {cuts.py exits 1 on a missing GDS} -body {
+    set folder [makeDirectory cuts_missing]
+    try {
+        lassign [cuts_status [file join $folder none.gds]] code message
+    } finally {
+        removeDirectory cuts_missing
+    }
+    list $code [string match "cuts: cannot read *none.gds: *" $message]
+} -result {1 1}
+
+test contacts-cuts-option-alone {cuts.py exits 2 with the usage on an unknown option} -body {
+    cuts_status --verbose
+} -result {2 {usage: cuts.py GDS}}
+
+test contacts-cuts-option-gds {cuts.py exits 2 with the usage on an unknown option before the GDS} -body {
+    cuts_status --verbose [file join $root build gds guard_ring_small.gds]
+} -result {2 {usage: cuts.py GDS}}
+
 cleanupTests

@@ -119,4 +119,40 @@ test pitch-usage {a tap kind other than n or p fails with the usage} -body {
     exec $python $script [file join $root build gds guard_ring_pad.gds] x
 } -returnCodes error -match glob -result {usage: pitch.py*}
 
+# Exit 1 on a layout that cannot be read and 2 on a wrong command line
+proc pitch_status {args} {
+    global python script
+    set code 0
+    if {[catch {exec $python $script {*}$args} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} { set code [lindex $status 2] }
+    }
+    set message [lindex [split $message \n] end]
+    puts "  pitch.py [lmap word $args {file tail $word}]: exit $code, $message"
+    return [list $code $message]
+}
+
+test pitch-garbled-status {a file that is not a GDS exits 1} -body {
+    set gds [makeFile "not a stream file" garbled_status.gds]
+    try {
+        lassign [pitch_status $gds n] code message
+    } finally {
+        removeFile garbled_status.gds
+    }
+    list $code [string match "pitch: cannot read *garbled_status.gds: *" $message]
+} -result {1 1}
+
+test pitch-missing-status {a missing GDS exits 1} -body {
+    lassign [pitch_status [file join $root build gds no_such_cell.gds] n] code message
+    list $code [string match "pitch: cannot read *no_such_cell.gds: *" $message]
+} -result {1 1}
+
+test pitch-option-first {an unknown option in place of the GDS exits 2 with the usage} -body {
+    pitch_status --verbose n
+} -result {2 {usage: pitch.py GDS n|p [thick]}}
+
+test pitch-option-last {an unknown option after the tap kind exits 2 with the usage} -body {
+    pitch_status [file join $root build gds guard_ring_pad.gds] n --verbose
+} -result {2 {usage: pitch.py GDS n|p [thick]}}
+
 cleanupTests

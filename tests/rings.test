@@ -380,5 +380,44 @@ test rings-netlist-usage {a netlist without a layout fails with the usage} -body
     exec $python $script --netlist [file join $ring_cases netlist_two_pw2nd.spice]
 } -returnCodes error -match glob -result {usage: rings.py*}
 
+# Exit 1 on a layout that cannot be read and 2 on a wrong command line
+proc ring_status {args} {
+    global python script
+    set code 0
+    if {[catch {exec $python $script {*}$args} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} { set code [lindex $status 2] }
+    }
+    set message [lindex [split $message \n] end]
+    puts "  rings.py [lmap word $args {file tail $word}]: exit $code, $message"
+    return [list $code $message]
+}
+
+test rings-garbled-status {a file that is not a GDS exits 1} -body {
+    set gds [file join $ring_scratch garbled_status.gds]
+    set handle [open $gds w]
+    puts $handle "not a stream file"
+    close $handle
+    lassign [ring_status $gds] code message
+    list $code [string match "rings: cannot read *garbled_status.gds: *" $message]
+} -result {1 1}
+
+test rings-missing-status {a missing GDS exits 1} -body {
+    lassign [ring_status [file join $ring_scratch no_such_cell.gds]] code message
+    list $code [string match "rings: cannot read *no_such_cell.gds: *" $message]
+} -result {1 1}
+
+test rings-option-first {an unknown option before the GDS exits 2 with the usage} -body {
+    ring_status --verbose [ring_gds closed_pw2nd]
+} -result {2 {usage: rings.py [--netlist SPICE] GDS [GDS ...]}}
+
+test rings-option-last {an unknown option after the GDS exits 2 with the usage} -body {
+    ring_status [ring_gds closed_pw2nd] --verbose
+} -result {2 {usage: rings.py [--netlist SPICE] GDS [GDS ...]}}
+
+test rings-option-netlist {an unknown option in place of the netlist exits 2 with the usage} -body {
+    ring_status --netlist --verbose [ring_gds closed_pw2nd]
+} -result {2 {usage: rings.py [--netlist SPICE] GDS [GDS ...]}}
+
 file delete -force $ring_scratch
 cleanupTests

@@ -284,5 +284,44 @@ test zap-usage {the check fails without both inputs} -body {
     list [catch {exec $python $script --gds [zap_gds single]} message] [regexp {usage} $message]
 } -result {1 1}
 
+# Exit 1 on a layout that cannot be read and 2 on a wrong command line
+proc zap_status {args} {
+    global python script
+    set code 0
+    if {[catch {exec $python $script {*}$args} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} { set code [lindex $status 2] }
+    }
+    set message [lindex [split $message \n] end]
+    puts "  zap_metal.py [lmap word $args {file tail $word}]: exit $code, $message"
+    return [list $code $message]
+}
+
+test zap-garbled-gds-status {a file that is not a GDS exits 1} -body {
+    set gds [file join $zap_scratch not_a_stream.gds]
+    set handle [open $gds w]
+    puts $handle "not a stream file"
+    close $handle
+    lassign [zap_status --gds $gds --currents [file join $zap_cases single_over.currents]] code message
+    list $code [string match "zap_metal: cannot read *not_a_stream.gds: *" $message]
+} -result {1 1}
+
+test zap-missing-gds-status {a missing GDS exits 1} -body {
+    lassign [zap_status --gds [file join $zap_scratch none.gds] --currents [file join $zap_cases single_over.currents]] code message
+    list $code [string match "zap_metal: cannot read *none.gds: *" $message]
+} -result {1 1}
+
+test zap-option-first {an unknown option before the inputs exits 2 with the usage} -body {
+    zap_status --verbose --gds [zap_gds single] --currents [file join $zap_cases single_over.currents]
+} -result {2 {usage: zap_metal.py --gds GDS --currents FILE}}
+
+test zap-option-last {an unknown option after the inputs exits 2 with the usage} -body {
+    zap_status --gds [zap_gds single] --currents [file join $zap_cases single_over.currents] --verbose
+} -result {2 {usage: zap_metal.py --gds GDS --currents FILE}}
+
+test zap-option-twice {a layout given twice exits 2 with the usage} -body {
+    zap_status --gds [zap_gds tap] --gds [zap_gds single] --currents [file join $zap_cases single_over.currents]
+} -result {2 {usage: zap_metal.py --gds GDS --currents FILE}}
+
 cleanupTests
 file delete -force $zap_scratch
