@@ -154,24 +154,41 @@ def fingers_of(group, layers, dbu):
     return found
 
 
+def gate_axes(gates, width):
+    """Axes along which gates of a given width run."""
+    found = set()
+    for polygon in gates.each():
+        box = polygon.bbox()
+        if box.height() == width:
+            found.add("y")
+        if box.width() == width:
+            found.add("x")
+    return tuple(sorted(found))
+
+
 def stripes_of(group, fingers, layers):
-    """Terminal stripes of a group as (box, fingers served)."""
+    """Terminal stripes of a group as (box, fingers served, axes)."""
     stripes = []
     if group["kind"] == "nfet":
         gates = db.Region()
         for box in fingers:
             gates.insert(box)
+
+        # Take a source or drain stripe along its gates' width, because a
+        # stripe shorter than its gates are long carries its current along
+        # its short side
+        width = round(group["w"] / layers["dbu"])
         pieces = (layers["diff"] - layers["poly"]).interacting(gates)
         for polygon in pieces.each():
-            served = gates.interacting(db.Region(polygon).sized(1)).count()
-            stripes.append((polygon.bbox(), float(served)))
+            served = gates.interacting(db.Region(polygon).sized(1))
+            stripes.append((polygon.bbox(), float(served.count()), gate_axes(served, width)))
         return stripes
 
     # Diode fingers carry one share each, and each tap stripe beside them
     # half a share for every finger it faces
     beside = round(BESIDE / layers["dbu"])
     for box in fingers:
-        stripes.append((box, 1.0))
+        stripes.append((box, 1.0, axes(box)))
     if group["kind"] == "pd2nw":
         taps = (layers["tap"] & layers["nwell"]).interacting(layers["nsdm"]) & layers["nsdm"]
     else:
@@ -189,18 +206,18 @@ def stripes_of(group, fingers, layers):
             if any(gap is not None and 0 <= gap <= beside for gap in gaps):
                 faced += 1
         if faced:
-            stripes.append((box, faced / 2.0))
+            stripes.append((box, faced / 2.0, axes(box)))
     return stripes
 
 
 def clip_boxes(stripes, dbu):
     """Each stripe's box grown across its axes by half the gap to its nearest neighbour."""
     clips = []
-    for index, (box, _) in enumerate(stripes):
+    for index, (box, _, directions) in enumerate(stripes):
         clip = box
-        for axis in axes(box):
+        for axis in directions:
             nearest = None
-            for other, (neighbour, _) in enumerate(stripes):
+            for other, (neighbour, _, _) in enumerate(stripes):
                 if other == index:
                     continue
                 gap = across_gap(box, neighbour, axis)
@@ -231,10 +248,10 @@ def cross_section(metal, clip, axis):
     return min(widths) if widths else None
 
 
-def strap_width(metal, clip, box):
-    """Cross-section of a strap across its stripe's axis. A square stripe has no
-    axis, so the narrower of its two cross-sections is taken."""
-    widths = [cross_section(metal, clip, axis) for axis in axes(box)]
+def strap_width(metal, clip, directions):
+    """Cross-section of a strap across its stripe's axes. A square stripe has no
+    single axis, so the narrower of its two cross-sections is taken."""
+    widths = [cross_section(metal, clip, axis) for axis in directions]
     widths = [width for width in widths if width is not None]
     return min(widths) if widths else None
 
@@ -466,7 +483,7 @@ def judge(gds, currents):
 
     # Join each stripe to the metal1 above its contacts
     terminals = []
-    for index, (box, _) in enumerate(stripes):
+    for index, (box, _, _) in enumerate(stripes):
         cuts = layers["mcon"] & db.Region(box)
         joined = set()
         for key, polygon in grids[0].near(box):
@@ -559,7 +576,7 @@ def judge(gds, currents):
             index = piece.get("stripe")
             if key in own:
                 amps = max(amps, stripes[index][1] * shares[(level, owners[index])])
-                width = strap_width(db.Region(piece["polygon"]), clips[index], stripes[index][0])
+                width = strap_width(db.Region(piece["polygon"]), clips[index], stripes[index][2])
                 what = f"{owners[index]} strap"
             elif amps > 0:
                 width = narrowest(piece["polygon"])

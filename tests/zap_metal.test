@@ -174,6 +174,10 @@ test zap-nfet-shared-drain {a drain stripe between two gates carries two shares}
     near [zap_case nfet nfet] [expr {1.0 / (2 * 0.02)}]
 } -result 1
 
+test zap-nfet-short-stripe {a drain stripe shorter than its gates are long is rated along the gate width} -body {
+    near [zap_case nfet_short nfet_short] [expr {0.5 / (2 * 0.02)}]
+} -result 1
+
 test zap-tap-stripe {a tap stripe between two fingers carries half of each, an outer one half of one} -body {
     near [zap_case tap tap] [expr {0.5 / 0.02}]
 } -result 1
@@ -210,7 +214,8 @@ test zap-tap-square-swap {the same tap stripes drawn with x and y swapped are fo
 
 foreach {layout currents} {
     single single_under two two two_swapped two dr8 dr8_measured neck neck
-    stub stub nfet nfet tap tap loop loop square square square_links square
+    stub stub nfet nfet nfet_short nfet_short tap tap loop loop square square
+    square_links square
     tap_square tap_square
 } {
     test zap-swap-$layout "$layout.txt drawn with x and y swapped reads the same figure" -body {
