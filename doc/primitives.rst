@@ -84,6 +84,22 @@ from LU.2 and LU.3, which Magic checks as a reach of 14.915 um from the tap
 contacts. Fingers may be 50 um wide while the active area is at most 27.39 um
 wide, and 26.39 um wide beyond that.
 
+Guard rings
+-----------
+
+``guard_ring`` draws a closed p+ or n+ ring around an inner box, and an n+
+ring sits in its own n-well. You take the inner box for a ring around a
+built cell from ``cosyguard::around``, which takes the ring's type, oxide and
+width. Without a gap it takes the least gap that Magic's full DRC passes,
+which it works out from the n-well, taps, diffusion, li and metal1 near the
+cell's edge and from the ring's own n-well, and it refuses a smaller gap
+with a message that names the least gap and its rule. The n+ rings need
+the widest gaps, because their n-well must keep the n-well spacing to any
+well inside (nwell.2a, or nwell.8 where either well holds thick-oxide
+devices). The README's Guard ring section lists the least gap of every
+generator in each kind of ring, and ``tests/ring_gap.test`` holds each one
+clean in Magic's DRC and failing 0.005 um closer.
+
 Sample cells
 ------------
 

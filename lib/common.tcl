@@ -229,17 +229,135 @@ proc cosyguard::fresh_cell {name} {
     select clear
 }
 
-# Bounding box of a built cell in um, grown by a gap in um.
-# Leaves that cell open for editing.
-proc cosyguard::around {cell gap} {
+# Inner box in um of a ring around a built cell, at a gap in um from the
+# cell's bounding box. Without a gap the least legal gap for the cell and
+# the ring is taken. The ring is given by the parameters of guard_ring other
+# than -box. Leaves the cell open for editing.
+proc cosyguard::around {cell args} {
+    variable guard_ring_table
+
+    # Split off the gap, which comes first when it is given
+    set given [expr {[llength $args] % 2 == 1}]
+    if {$given} {
+        if {[regexp {^-[A-Za-z]} [lindex $args 0]]} {
+            error "around: parameters must come in -name value pairs after the cell and its gap, got '$args'"
+        }
+        set args [lassign $args gap]
+    }
+    set table [lsearch -all -inline -not -index 0 $guard_ring_table box]
+    set ring [params around $table $args]
+    if {$given && [catch {check_value around gap um 0 5000 $gap} gap_nm]} {
+        error "around: gap must be [range_text um 0 5000], got '$gap'"
+    }
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        error "around: no cell named '$cell' has been drawn"
+    }
+
+    # Find the least gap from what the cell holds near its edge
+    set distances [edge_distances $cell]
+    set box [lindex $distances 0]
+    lassign [gap_minimum [dict get $ring type] [dict get $ring oxide] [dict get $ring width] \
+        [lindex $distances 1]] least reason
+    if {!$given} {
+        set gap_nm $least
+    } elseif {$gap_nm < $least} {
+        set kind [expr {[dict get $ring type] eq "p" ? "p+" : "n+"}]
+        error "around: gap must be at least [um_text $least] um for a [dict get $ring oxide]-oxide $kind ring\
+            [um_text [dict get $ring width]] um wide around $cell, set by $reason, got '$gap'"
+    }
+
+    set result {}
+    foreach value $box sign {-1 -1 1 1} {
+        lappend result [format %.3f [expr {($value + $sign * $gap_nm) / 1000.0}]]
+    }
+    return $result
+}
+
+# Bounding box of a built cell in nm, and the distance in nm from its edge
+# to the nearest shape of each class of gap_classes that it holds
+proc cosyguard::edge_distances {cell} {
+    variable gap_classes
+    check_gap_classes
     load $cell
     select top cell
-    set box {}
-    foreach value [box values] sign {-1 -1 1 1} {
-        lappend box [format %.3f [expr {$value * 0.005 + $sign * $gap}]]
+    expand
+    set box [lmap value [box values] {expr {$value * 5}}]
+    lassign $box x0 y0 x1 y1
+    set extents [dict create]
+
+    # Take the bounding box of each class of paint
+    dict for {class entry} $gap_classes {
+        lassign $entry source layers
+        if {$source ne "paint"} { continue }
+        select top cell
+        select area [join $layers ,]
+        if {[llength [lindex [what -list] 0]] > 0} { dict set extents $class [select bbox] }
+        select clear
+    }
+
+    # Take the bounding box of each layer of the DRC style, switching the
+    # style only once, because each switch takes Magic a noticeable time
+    set style [cif list ostyle]
+    if {$style ne "drc"} { cif ostyle drc }
+    dict for {class entry} $gap_classes {
+        lassign $entry source layers
+        if {$source ne "cif"} { continue }
+        select top cell
+        feedback clear
+        cif see $layers
+        set extent {}
+        for {set i 1} {$i <= [feedback count]} {incr i} {
+            feedback find $i
+            set extent [merge_extent $extent [box values]]
+        }
+        feedback clear
+        if {$extent ne ""} { dict set extents $class $extent }
+    }
+    if {$style ne "drc"} { cif ostyle $style }
+
+    # Stop when the DRC style sorted no n-well of the cell, because a
+    # renamed layer would otherwise drop the n-well spacing
+    if {[dict exists $extents nwell] && ![dict exists $extents lvnwell] && ![dict exists $extents mvnwell]} {
+        error "around: the DRC style of the kit gave neither lvnwell nor mvnwell for the n-well of $cell"
+    }
+
+    # Keep the nearest of the four sides of each class
+    set distances [dict create]
+    dict for {class extent} $extents {
+        lassign [lmap value $extent {expr {$value * 5}}] e0 f0 e1 f1
+        dict set distances $class [expr {max(0, min($e0 - $x0, $f0 - $y0, $x1 - $e1, $y1 - $f1))}]
     }
     select clear
-    return $box
+    return [list $box $distances]
+}
+
+# Stop unless the kit knows every paint type of gap_classes and has the
+# DRC style that the other classes are taken from
+proc cosyguard::check_gap_classes {} {
+    variable gap_classes
+    variable gap_classes_checked
+    if {[info exists gap_classes_checked]} { return }
+    if {"drc" ni [cif listall ostyle]} {
+        error "around: the kit has no CIF output style drc"
+    }
+    dict for {class entry} $gap_classes {
+        lassign $entry source layers
+        if {$source ne "paint"} { continue }
+        foreach layer $layers {
+            if {[tech layers $layer] eq ""} {
+                error "around: the kit has no layer $layer for the $class class"
+            }
+        }
+    }
+    set gap_classes_checked 1
+}
+
+# Bounding box of two boxes, the first of which may be empty
+proc cosyguard::merge_extent {extent box} {
+    if {$extent eq ""} { return $box }
+    lassign $extent x0 y0 x1 y1
+    lassign $box u0 v0 u1 v1
+    return [list [expr {min($x0, $u0)}] [expr {min($y0, $v0)}] [expr {max($x1, $u1)}] [expr {max($y1, $v1)}]]
 }
 
 # Place an instance of a built cell at the origin of the edit cell, and

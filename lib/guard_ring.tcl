@@ -20,6 +20,15 @@ proc cosyguard::ring_layers {type oxide} {
     return [list ${prefix}nsubdiff ${prefix}nsubdiffc $well]
 }
 
+# Reach of a ring's n-well outside and inside its tap, in nm. The well
+# reaches inward past its enclosure where the ring is too narrow for the
+# n-well's minimum width of 0.84 um (nwell.1).
+proc cosyguard::ring_well {type oxide width} {
+    set well [lindex [ring_layers $type $oxide] 2]
+    if {$well == 0} { return {0 0} }
+    return [list $well [expr {max($well, 840 - $width - $well)}]]
+}
+
 # Check the parameters of a ring; the inner box is four numbers in um
 proc cosyguard::guard_ring_params {argv} {
     variable guard_ring_table
@@ -166,8 +175,7 @@ proc cosyguard::draw_guard_ring {type oxide box width pitch} {
 
     # Place the n-well under an n+ ring, widened inward to its minimum width
     if {$well > 0} {
-        set outside $well
-        set inside [expr {max($well, 840 - $width - $well)}]
+        lassign [ring_well $type $oxide $width] outside inside
         rect nwell [expr {$X0 - $outside}] [expr {$Y0 - $outside}] [expr {$X1 + $outside}] [expr {$y0 + $inside}]
         rect nwell [expr {$X0 - $outside}] [expr {$y1 - $inside}] [expr {$X1 + $outside}] [expr {$Y1 + $outside}]
         rect nwell [expr {$X0 - $outside}] [expr {$Y0 - $outside}] [expr {$x0 + $inside}] [expr {$Y1 + $outside}]
@@ -192,4 +200,111 @@ proc cosyguard::guard_ring {args} {
     set port [expr {[dict get $p type] eq "p" ? "SUB" : "WELL"}]
     pin $port metal1 $X0 $Y0 [expr {$X0 + [dict get $p width]}] [expr {$Y0 + [dict get $p width]}]
     return $p
+}
+
+namespace eval cosyguard {
+    # What a ring must keep its distance from, as Magic paint types or as
+    # layers of the kit's DRC CIF style
+    variable gap_classes {
+        nwell      {paint {nwell} "n-well"}
+        lvnwell    {cif lvnwell "thin-oxide n-well"}
+        mvnwell    {cif mvnwell "thick-oxide n-well"}
+        ptap       {paint {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont} "p+ tap"}
+        mvptap     {paint {mvpsubdiff mvpsubdiffcont} "thick-oxide p+ tap"}
+        ndiff      {paint {ndiff ndiffc nfet ndiode ndiodec mvndiff mvndiffc mvndiode mvndiodec
+                           mvnfet mvnnfet nnfet} "n+ diffusion"}
+        mvndiff    {paint {mvndiff mvndiffc} "thick-oxide n+ diffusion"}
+        mvnactive  {paint {mvndiff mvndiffc mvnfet mvnfetesd mvnnfet nnfet mvndiode mvndiodec
+                           nndiode nndiodec mvndiffres mvvaractor} "thick-oxide n+ diffusion"}
+        mvwelldiff {paint {mvnsubdiff mvnsubdiffcont mvpdiff mvpdiffc mvpfet mvpfetesd
+                           mvpdiode mvpdiodec mvvaractor} "thick-oxide diffusion in n-well"}
+        diff       {paint {ndiff pdiff ndiffc pdiffc nfet pfet nfetlvt pfetlvt pfetmvt pfethvt
+                           ndiode pdiode ndiodec pdiodec ndiodelvt pdiodelvt pdiodehvt
+                           ndiodelvtc pdiodelvtc pdiodehvtc varactor ndiffres pdiffres
+                           psubdiff nsubdiff psubdiffcont nsubdiffcont
+                           mvndiff mvpdiff mvndiffc mvpdiffc mvnfet mvpfet mvnfetesd mvpfetesd
+                           mvnnfet nnfet mvndiode mvpdiode mvndiodec mvpdiodec nndiode nndiodec
+                           mvvaractor mvndiffres mvpdiffres
+                           mvpsubdiff mvnsubdiff mvpsubdiffcont mvnsubdiffcont} "diffusion"}
+        li         {paint {locali rlocali viali} "local interconnect"}
+        metal1     {paint {metal1 rmetal1 viali via1} "metal1"}
+        widem1     {cif m1_huge "metal1 wider than 3 um"}
+    }
+
+    # Spacing in nm from a part of a ring (its n-well, tap, li or metal1)
+    # to each class, from the kit's Magic DRC deck
+    variable gap_rules {
+        n thin  well lvnwell    1270 nwell.2a
+        n thin  well mvnwell    2000 nwell.8
+        n thin  well ptap        130 diff/tap.11
+        n thin  well ndiff       340 diff/tap.9
+        n thin  well mvndiff     825 hvi.5
+        n thin  well mvptap      825 hvi.5
+        n thick well lvnwell    2000 nwell.8
+        n thick well mvnwell    2000 nwell.8
+        n thick well ptap        130 diff/tap.11
+        n thick well ndiff       340 diff/tap.9
+        n thick tap  ptap        760 diff/tap.20
+        p *     tap  nwell       130 diff/tap.11
+        p *     tap  mvwelldiff  760 diff/tap.20
+        p thick tap  lvnwell     825 hvi.5
+        p thick tap  mvnactive   370 diff/tap.15b
+        * *     tap  diff        270 diff/tap.3
+        * *     li   li          170 li.3
+        * *     m1   metal1      140 met1.2
+        * *     m1   widem1      280 met1.3b
+    }
+}
+
+# A length in nm as um text without trailing zeros
+proc cosyguard::um_text {nm} {
+    return [string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]
+}
+
+# Least gap in nm between a cell's edge and the inner edge of a ring, with
+# the reason, from the distance in nm of each class from the cell's edge.
+# A class that the cell does not hold is left out of distances.
+proc cosyguard::gap_minimum {type oxide width distances} {
+    variable gap_rules
+    variable gap_classes
+
+    # Stop on a ring or a distance that the rules do not know
+    if {$type ni {p n} || $oxide ni {thin thick} || ![string is integer -strict $width] || $width <= 0} {
+        error "gap_minimum: no ring of type '$type', oxide '$oxide' and width '$width' nm"
+    }
+    if {[catch {dict size $distances}]} {
+        error "gap_minimum: distances must be a dict of class and nm, got '$distances'"
+    }
+    dict for {class distance} $distances {
+        if {![dict exists $gap_classes $class]} {
+            error "gap_minimum: unknown class '$class'; known: [join [dict keys $gap_classes] {, }]"
+        }
+        if {![string is integer -strict $distance] || $distance < 0} {
+            error "gap_minimum: distance of $class must be a whole number of nm from 0, got '$distance'"
+        }
+    }
+    set inside [lindex [ring_well $type $oxide $width] 1]
+    set least 0
+    set reason "the cell's bounding box, as nothing in the cell needs more"
+    foreach {ring_type ring_oxide part class spacing rule} $gap_rules {
+        if {![string match $ring_type $type] || ![string match $ring_oxide $oxide]} { continue }
+        if {![dict exists $distances $class]} { continue }
+
+        # Space wide ring metal as wide metal
+        if {$class eq "metal1" && $width > 3000} {
+            set spacing 280
+            set rule met1.3b
+        }
+        set reach [expr {$part eq "well" ? $inside : 0}]
+        set distance [dict get $distances $class]
+        set need [expr {$spacing + $reach - $distance}]
+        if {$need <= $least} { continue }
+        set least $need
+        set what [lindex [dict get $gap_classes $class] 2]
+        set from [dict get {well "the ring's n-well" tap "the ring's tap" li "the ring's li" m1 "the ring's metal1"} $part]
+        if {$part eq "well"} { append from ", which reaches [um_text $reach] um inside the ring," }
+        set where [expr {$distance == 0 ? "at the cell's edge" : "[um_text $distance] um inside the cell's edge"}]
+        set reason "$rule, [um_text $spacing] um from $from to the $what $where"
+    }
+    return [list $least $reason]
 }

@@ -104,6 +104,113 @@ test cuts-fewer-gds {diode_pd2nw_small in the GDS against its arithmetic} -body 
     list $n [dict get $geometry tap_cuts] [expr {$p - $p_ring}] [dict get $geometry finger_cuts]
 } -result {34 34 36 36}
 
+# Parse the gap and the ring of around before any cell is read
+test around-gap-garbled {a gap that is no length stops around} -body {
+    cosyguard::around core 0.5x -type n
+} -returnCodes error -result {around: gap must be a length in um from 0 to 5000 on the 0.005 um grid, got '0.5x'}
+
+test around-gap-off-grid {a gap off the 0.005 um grid stops around} -body {
+    cosyguard::around core 0.503 -type n
+} -returnCodes error -result {around: gap must be a length in um from 0 to 5000 on the 0.005 um grid, got '0.503'}
+
+test around-gap-negative {a gap under 0 stops around} -body {
+    cosyguard::around core -0.005 -type n
+} -returnCodes error -result {around: gap must be a length in um from 0 to 5000 on the 0.005 um grid, got '-0.005'}
+
+test around-gap-empty {an empty gap stops around} -body {
+    cosyguard::around core {} -type n
+} -returnCodes error -result {around: gap must be a length in um from 0 to 5000 on the 0.005 um grid, got ''}
+
+test around-value-missing {a ring parameter without its value stops around} -body {
+    cosyguard::around core -type
+} -returnCodes error -result {around: parameters must come in -name value pairs after the cell and its gap, got '-type'}
+
+test around-type-missing {around without -type stops} -body {
+    cosyguard::around core 0.5
+} -returnCodes error -result {around: missing parameter -type (one of p, n)}
+
+test around-type-garbled {around with an unknown -type stops} -body {
+    cosyguard::around core 0.5 -type q
+} -returnCodes error -result {around: -type must be one of p, n, got 'q'}
+
+test around-oxide-garbled {around with an unknown -oxide stops} -body {
+    cosyguard::around core -type n -oxide thik
+} -returnCodes error -result {around: -oxide must be one of thin, thick, got 'thik'}
+
+test around-width-garbled {around with a ring width out of range stops} -body {
+    cosyguard::around core -type n -width 0.285
+} -returnCodes error -result {around: -width must be a length in um from 0.29 to 20 on the 0.005 um grid, got '0.285'}
+
+test around-unknown {around names every ring parameter it takes} -body {
+    cosyguard::around core 1 -type n -box {0 0 1 1}
+} -returnCodes error -result {around: unknown parameter '-box'; allowed: -type, -oxide, -width, -pitch}
+
+# Work out the least gap from the distances of a cell's classes, in nm
+proc least {type oxide width distances} {
+    lassign [cosyguard::gap_minimum $type $oxide $width $distances] gap reason
+    return [list $gap [lindex [split $reason ,] 0]]
+}
+set pd2nw {nwell 680 lvnwell 680 ptap 0 diff 0 li 0 metal1 0}
+
+test gap-minimum-pd2nw {a p+/n-well array sets 0.84 um thin and 1.65 um thick} -body {
+    list [least n thin 410 $pd2nw] [least n thick 410 $pd2nw] [least p thin 410 $pd2nw] [least p thick 410 $pd2nw]
+} -result {{840 nwell.2a} {1650 nwell.8} {270 diff/tap.3} {270 diff/tap.3}}
+
+test gap-minimum-well-depth {an n-well 0.005 um deeper in takes 0.005 um off the gap} -body {
+    list [least n thin 410 {lvnwell 680}] [least n thin 410 {lvnwell 685}] [least n thick 410 {lvnwell 685}]
+} -result {{840 nwell.2a} {835 nwell.2a} {1645 nwell.8}}
+
+test gap-minimum-ring-width {a thin ring narrower than 0.48 um reaches further in} -body {
+    lmap width {290 410 475 480 600} { lindex [least n thin $width {lvnwell 680}] 0 }
+} -result {960 840 775 770 770}
+
+test gap-minimum-thick-width {a thick ring reaches 0.33 um in at every width} -body {
+    lmap width {290 410 600} { lindex [least n thick $width {lvnwell 680}] 0 }
+} -result {1650 1650 1650}
+
+test gap-minimum-greatest {the greater need wins whichever class comes first} -body {
+    list [least n thin 410 {lvnwell 680 ptap 0}] [least n thin 410 {ptap 0 lvnwell 680}] \
+        [least n thin 410 {lvnwell 1600 ptap 0}] [least n thin 410 {ptap 0 lvnwell 1600}]
+} -result {{840 nwell.2a} {840 nwell.2a} {380 diff/tap.11} {380 diff/tap.11}}
+
+test gap-minimum-nearest-tap {a thick n+ ring needs 0.76 um from a p+ tap, a thin one 0.38 um} -body {
+    list [least n thick 410 {ptap 0}] [least n thick 410 {ptap 5}] [least n thin 410 {ptap 0}] [least n thin 410 {ptap 5}]
+} -result {{760 diff/tap.20} {755 diff/tap.20} {380 diff/tap.11} {375 diff/tap.11}}
+
+test gap-minimum-thick-well {an n-well with thick-oxide devices needs 2 um from any ring well} -body {
+    list [least n thin 410 {mvnwell 0}] [least n thick 410 {mvnwell 0}] [least p thin 410 {nwell 0 mvwelldiff 330}]
+} -result {{2250 nwell.8} {2330 nwell.8} {430 diff/tap.20}}
+
+test gap-minimum-thick-tap {a thin n+ ring needs 0.825 um of well from a thick-oxide p+ tap} -body {
+    list [least n thin 410 {ptap 0 mvptap 0}] [least n thin 410 {ptap 0}]
+} -result {{1075 hvi.5} {380 diff/tap.11}}
+
+test gap-minimum-wide-metal {a ring wider than 3 um spaces its metal1 as wide metal} -body {
+    list [least p thick 3000 {diff 0 metal1 0}] [least p thick 3005 {diff 0 metal1 0}] [least p thin 410 {diff 0 metal1 0 widem1 0}]
+} -result {{270 diff/tap.3} {280 met1.3b} {280 met1.3b}}
+
+test gap-minimum-nothing {a cell with nothing near its edge takes no gap} -body {
+    list [least n thick 410 {}] [least p thin 410 {diff 3000}]
+} -result {{0 {the cell's bounding box}} {0 {the cell's bounding box}}}
+
+test gap-minimum-reason {the reason names the rule, its spacing and where the class lies} -body {
+    lindex [cosyguard::gap_minimum n thin 410 $pd2nw] 1
+} -result {nwell.2a, 1.27 um from the ring's n-well, which reaches 0.25 um inside the ring, to the thin-oxide n-well 0.68 um inside the cell's edge}
+
+test gap-minimum-bad-ring {an unknown ring type, oxide or width stops} -body {
+    lmap call {{q thin 410} {n thik 410} {n thin 0.41} {n thin 0}} {
+        catch {cosyguard::gap_minimum {*}$call {}} message
+        set message
+    }
+} -result {{gap_minimum: no ring of type 'q', oxide 'thin' and width '410' nm} {gap_minimum: no ring of type 'n', oxide 'thik' and width '410' nm} {gap_minimum: no ring of type 'n', oxide 'thin' and width '0.41' nm} {gap_minimum: no ring of type 'n', oxide 'thin' and width '0' nm}}
+
+test gap-minimum-bad-distance {a garbled, negative or unknown distance stops} -body {
+    lmap distances {{lvnwell} {lvnwell -5} {lvnwell 0.68} {pwell 100}} {
+        catch {cosyguard::gap_minimum n thin 410 $distances} message
+        set message
+    }
+} -result {{gap_minimum: distances must be a dict of class and nm, got 'lvnwell'} {gap_minimum: distance of lvnwell must be a whole number of nm from 0, got '-5'} {gap_minimum: distance of lvnwell must be a whole number of nm from 0, got '0.68'} {gap_minimum: unknown class 'pwell'; known: nwell, lvnwell, mvnwell, ptap, mvptap, ndiff, mvndiff, mvnactive, mvwelldiff, diff, li, metal1, widem1}}
+
 # Redraw a cell smaller under the same name and ring it
 proc redraw {} {
     global root pdk

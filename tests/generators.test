@@ -189,6 +189,8 @@ proc magic_line {channel} {
         report $name $count
     } elseif {[regexp {^size (\S+) (\S+)$} $rest -> width height]} {
         dict set results $name,size [list $width $height]
+    } elseif {[regexp {^gap (\S+)$} $rest -> gap]} {
+        dict set results $name,gap $gap
     } elseif {[regexp {^ring cuts (\d+) pitch (\S+)$} $rest -> cuts pitch]} {
         dict set results $name,pitch $pitch
     } elseif {[string match "error: *" $rest]} {
@@ -280,6 +282,14 @@ foreach name $names {
         }
         set problems
     } -result {}
+
+    if {[dict exists $entry least]} {
+        set least [format %.3f [dict get $entry least]]
+        test generators-$name-gap "$name ring at the least gap of $least um" -body {
+            if {![dict exists $results $name,gap]} { error "no gap reported" }
+            dict get $results $name,gap
+        } -result $least
+    }
 
     if {[dict exists $entry ring]} {
         set pitch [dict get [dict merge {-pitch 0.34} [dict get $entry ring]] -pitch]

@@ -48,7 +48,10 @@ proc draw_set {name entry} {
     }
     set core ${name}_core
     cosyguard::[lindex $call 0] -name $core {*}[lrange $call 1 end]
-    set box [cosyguard::around $core [dict get $entry gap]]
+    set gap [expr {[dict exists $entry gap] ? [list [dict get $entry gap]] : {}}]
+    set box [cosyguard::around $core {*}$gap {*}[dict get $entry ring]]
+    select top cell
+    puts [format "SET %s: gap %.3f" $name [expr {[lindex [box values] 0] * 0.005 - [lindex $box 0]}]]
     cosyguard::guard_ring -name $name {*}[dict get $entry ring] -box $box
     puts "SET $name: ring cuts [join [cut_pitch] { pitch }]"
     cosyguard::place $core

@@ -1,7 +1,8 @@
 # Generator regression sets
 
 # List each set's generator call. A set with a ring entry draws that call as
-# NAME_core and puts a guard ring around it at the gap given in um. Ports
+# NAME_core and puts a guard ring around it at the gap given in um, or
+# without a gap at the least gap that around takes, which least holds. Ports
 # under joined are one net through the substrate, so the netlist may keep
 # either name for it.
 
@@ -62,7 +63,8 @@ set diode_sets {
 }
 
 # Guard rings: the pad ring at its own pitch, a thick p+ ring around a
-# clamp, the least and most rings and three between
+# clamp, the least and most rings, three between, and a p+/n-well array in
+# a thin and a thick n+ ring at the least gap
 set ring_sets {
     ring_pad {
         cell {clamp_nfet -fingers 4 -blocks 2 -width 5 -length 1}
@@ -99,6 +101,14 @@ set ring_sets {
     ring_nt_mid {
         cell {clamp_nfet -fingers 2 -width 3 -length 0.6}
         ring {-type n -oxide thick -width 3.6 -pitch 2.05} gap 4.5
+    }
+    ring_n_pd2nw {
+        cell {diode_pd2nw_array -fingers 2 -width 1 -length 5}
+        ring {-type n} least 0.84
+    }
+    ring_nt_pd2nw {
+        cell {diode_pd2nw_array -fingers 2 -width 1 -length 5}
+        ring {-type n -oxide thick} least 1.65
     }
 }
 

@@ -14,9 +14,9 @@ foreach cell {redrawn fresh} {
 }
 
 # Ring the redrawn cell and write both rings
-cosyguard::guard_ring -name redrawn_ring -type n -box [cosyguard::around redrawn 0.5]
+cosyguard::guard_ring -name redrawn_ring -type n -box [cosyguard::around redrawn 0.5 -type n]
 cosyguard::place redrawn
-cosyguard::guard_ring -name fresh_ring -type n -box [cosyguard::around fresh 0.5]
+cosyguard::guard_ring -name fresh_ring -type n -box [cosyguard::around fresh 0.5 -type n]
 cosyguard::place fresh
 cd $out
 foreach cell {redrawn_ring fresh_ring} {

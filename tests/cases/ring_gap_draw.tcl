@@ -1,0 +1,69 @@
+# Guard rings at their least gaps, drawn in Magic
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require cosyguard
+source [file join $here ring_gap_sets.tcl]
+fconfigure stdout -buffering line
+drc style drc(full)
+
+# Grow a box in um by a gap in um
+proc grown {box gap} {
+    set result {}
+    foreach value $box sign {-1 -1 1 1} {
+        lappend result [format %.3f [expr {$value + $sign * $gap}]]
+    }
+    return $result
+}
+
+# Draw a ring around a core at an inner box, then print its DRC errors
+proc ring_drc {name core ring box} {
+    cosyguard::guard_ring -name $name {*}$ring -box $box
+    cosyguard::place $core
+    load $name
+    select top cell
+    drc check
+    drc catchup
+    set count 0
+    set why [drc listall why]
+    foreach {rule boxes} $why { incr count [llength $boxes] }
+    foreach {rule boxes} $why { puts "RULE $name: $rule ([llength $boxes])" }
+    return $count
+}
+
+# Ask around for a cell's least gap, and for one just under it
+proc one_case {name entry} {
+    set call [dict get $entry cell]
+    set ring [dict get $entry ring]
+    set least [dict get $entry least]
+    set under [format %.3f [expr {$least - 0.005}]]
+    set core ${name}_core
+    cosyguard::[lindex $call 0] -name $core {*}[lrange $call 1 end]
+    load $core
+    select top cell
+    set cell_box [lmap value [box values] {format %.3f [expr {$value * 0.005}]}]
+
+    set box [cosyguard::around $core {*}$ring]
+    puts "CASE $name: least [format %.3f [expr {[lindex $cell_box 0] - [lindex $box 0]}]]"
+    puts "CASE $name: given [expr {[cosyguard::around $core $least {*}$ring] eq $box}]"
+    catch {cosyguard::around $core $under {*}$ring} message
+    puts "CASE $name: under message $message"
+
+    # Check the ring at the least gap and 0.005 um closer by hand
+    puts "CASE $name: at drc [ring_drc ${name}_at $core $ring [grown $cell_box $least]]"
+    if {$least > 0} {
+        puts "CASE $name: under drc [ring_drc ${name}_under $core $ring [grown $cell_box $under]]"
+    }
+}
+
+# Ask around for a cell that was never drawn
+catch {cosyguard::around no_such_cell 1 -type n} message
+puts "CASE nocell: message $message"
+
+foreach {name entry} $ring_gap_cases {
+    puts "CASE $name: begin"
+    if {[catch {one_case $name $entry} message]} {
+        puts "CASE $name: error: [string map {\n { }} $message]"
+    }
+}
+puts "CASES DONE"
+quit -noprompt

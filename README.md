@@ -135,7 +135,32 @@ The latch-up rules LU.2 (nfet) and LU.3 (pfet) set the widest finger. Magic chec
 | `-width` | 0.29 to 20 um | 0.41 | ring width |
 | `-pitch` | 0.34 to 20 um | 0.34 | contact pitch |
 
-To put a ring around a cell you have built, take its box with `cosyguard::around <cell> <gap>`, draw the ring, and then place the cell inside with `cosyguard::place <cell>`, which also repeats the cell's port labels in the ring cell. The scripts `layout/guard_ring_small.tcl` and `layout/guard_ring_pad.tcl` do this.
+To put a ring around a cell you have built, take the ring's inner box from `cosyguard::around`, draw the ring at that box, and then place the cell inside with `cosyguard::place <cell>`, which also repeats the cell's port labels in the ring cell. Give `around` the ring's own parameters, because the gap that the ring needs depends on them:
+
+```
+cosyguard::diode_pd2nw_array -name my_diode -fingers 2 -width 1 -length 5
+set ring {-type n -oxide thick}
+cosyguard::guard_ring -name my_ring {*}$ring -box [cosyguard::around my_diode {*}$ring]
+cosyguard::place my_diode
+```
+
+`cosyguard::around <cell> ?<gap>? <ring parameters>` returns the cell's bounding box grown by the gap in um. It takes the parameters of `guard_ring` other than `-box`, with the same defaults, so `-type` is required. The gap is a length from 0 to 5000 um on the 0.005 um grid. Without a gap, `around` takes the least gap that Magic's full DRC passes for that cell and ring, and a gap under it stops with a message that names the least gap and the rule that sets it:
+
+```
+around: gap must be at least 0.84 um for a thin-oxide n+ ring 0.41 um wide around my_diode, set by nwell.2a, 1.27 um from the ring's n-well, which reaches 0.25 um inside the ring, to the thin-oxide n-well 0.68 um inside the cell's edge, got '0.5'
+```
+
+The least gap follows from what the cell holds near its edge: how far in its n-well lies and whether that well holds thick-oxide devices, and its taps, diffusion, li and metal1. For an n+ ring it also counts the ring's own n-well, which reaches 0.18 um inward past the ring's tap on thin oxide and 0.33 um on thick oxide, and further on a thin ring narrower than 0.48 um, where the well keeps its minimum width of 0.84 um. The gap runs from the bounding box, so a cell whose metal2 buses stand out beyond its ring, like `clamp_nfet`, can take a gap of 0. Note that the least gap for an n+ ring keeps the two n-wells apart, so the ring never merges into the well of the cell inside. The least gaps in um for the generators at their default ring and bus widths, inside a ring of the default width, and the rules of the kit's Magic DRC deck that set them, are:
+
+| Cell inside | thin n+ ring | thick n+ ring | thin p+ ring | thick p+ ring |
+|---|---|---|---|---|
+| `diode_pd2nw_array` | 0.84 (nwell.2a) | 1.65 (nwell.8) | 0.27 (diff/tap.3) | 0.27 (diff/tap.3) |
+| `diode_pw2nd_array` | 0.38 (diff/tap.11) | 0.76 (diff/tap.20) | 0.27 (diff/tap.3) | 0.27 (diff/tap.3) |
+| `clamp_nfet` | 0 | 0 | 0 | 0 |
+| `mos_array -type n` | 1.075 (hvi.5) | 0.76 (diff/tap.20) | 0.27 (diff/tap.3) | 0.27 (diff/tap.3) |
+| `mos_array -type p` | 2.25 (nwell.8) | 2.33 (nwell.8) | 0.43 (diff/tap.20) | 0.43 (diff/tap.20) |
+
+A `diode_pd2nw_array` with a wider `-ring_width` has its n-well further in and takes less. A `clamp_nfet` with narrower buses takes more, for example 0.275 um in a thin n+ ring with 0.5 um buses (hvi.5). A ring wider than 3 um keeps its metal1 0.28 um from the cell's (met1.3b). `tests/ring_gap.test` draws each of these rings at its least gap and 0.005 um closer, and holds Magic's full DRC clean at the first and failing on the named rule at the second. The scripts `layout/guard_ring_small.tcl`, `layout/guard_ring_pad.tcl` and `layout/guard_ring_thick_p.tcl` place their rings at gaps above the least.
 
 ## Sample cells
 
