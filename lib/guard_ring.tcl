@@ -65,7 +65,7 @@ proc cosyguard::guard_ring_params {argv} {
 
 # Describe the allowed form of an inner box
 proc cosyguard::box_text {} {
-    return "four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 - x0 and y1 - y0 at least 0.3"
+    return "four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 - x0 and y1 - y0 at least 0.3 and an area of at least 0.14 um2"
 }
 
 # Check an inner box of four lengths in um and return it in nm
@@ -81,6 +81,10 @@ proc cosyguard::check_box {cell name value} {
     }
     lassign $result x0 y0 x1 y1
     if {$x1 - $x0 < 300 || $y1 - $y0 < 300} { error $message }
+
+    # Keep the hole of the metal1 ring at 0.14 um2 or more (m1.7), which
+    # only KLayout's deck checks
+    if {($x1 - $x0) * ($y1 - $y0) < 140000} { error $message }
     return $result
 }
 

@@ -67,7 +67,8 @@ namespace eval ::cosyguard::test::params {
     foreach {box expected} {
         {0 0 2 2}                {0 0 2000 2000}
         {-5000 -5000 5000 5000}  {-5000000 -5000000 5000000 5000000}
-        {0 0 0.3 0.3}            {0 0 300 300}
+        {0 0 0.3 0.47}           {0 0 300 470}
+        {0 0 0.47 0.3}           {0 0 470 300}
     } {
         test guard_ring-box-[join $box ,] "guard_ring -box {$box} is accepted" -body {
             dict get [ring -box $box] box
@@ -75,8 +76,11 @@ namespace eval ::cosyguard::test::params {
     }
 
     # Reject boxes that are empty, inverted, short, long, off the grid or not numbers
-    set box_range {four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 - x0 and y1 - y0 at least 0.3}
+    set box_range {four lengths in um, x0 y0 x1 y1, each from -5000 to 5000 on the 0.005 um grid with x1 - x0 and y1 - y0 at least 0.3 and an area of at least 0.14 um2}
     foreach {name box} {
+        hole-tall-short  {0 0 0.3 0.465}
+        hole-wide-short  {0 0 0.465 0.3}
+        hole-square      {0 0 0.3 0.3}
         x-just-short     {0 0 0.295 0.3}
         y-just-short     {0 0 0.3 0.295}
         x1-equal-x0      {0 0 0 2}

@@ -4,10 +4,10 @@ package require cosyguard
 drc style drc(full)
 
 set cases {
-    {guard_ring -name ring_p_least -type p -box {0 0 0.3 0.3} -width 0.29 -pitch 0.34}
-    {guard_ring -name ring_n_least -type n -box {0 0 0.3 0.3} -width 0.29 -pitch 0.34}
-    {guard_ring -name ring_pt_least -type p -oxide thick -box {0 0 0.3 0.3} -width 0.29 -pitch 20}
-    {guard_ring -name ring_nt_least -type n -oxide thick -box {0 0 0.3 0.3} -width 0.29 -pitch 20}
+    {guard_ring -name ring_p_least -type p -box {0 0 0.3 0.47} -width 0.29 -pitch 0.34}
+    {guard_ring -name ring_n_least -type n -box {0 0 0.3 0.47} -width 0.29 -pitch 0.34}
+    {guard_ring -name ring_pt_least -type p -oxide thick -box {0 0 0.3 0.47} -width 0.29 -pitch 20}
+    {guard_ring -name ring_nt_least -type n -oxide thick -box {0 0 0.3 0.47} -width 0.29 -pitch 20}
     {guard_ring -name ring_n_wide -type n -box {0 0 3 3} -width 20 -pitch 0.35}
     {diode_pw2nd_array -name pw2nd_least -fingers 1 -width 0.5 -length 1 -finger_contacts 1 -bus_width 0.5}
     {diode_pd2nw_array -name pd2nw_least -fingers 1 -width 0.5 -length 1 -ring_width 0.41 -ring_pitch 20 -bus_width 0.5}

@@ -131,7 +131,7 @@ The latch-up rules LU.2 (nfet) and LU.3 (pfet) set the widest finger. Magic chec
 |---|---|---|---|
 | `-type` | p or n | required | p+ ring, or n+ ring in its own n-well |
 | `-oxide` | thin or thick | thin | taps for thin-oxide devices, or for the thick-oxide 5 V devices |
-| `-box` | four lengths x0 y0 x1 y1, each from -5000 to 5000 um, with x1 - x0 and y1 - y0 at least 0.3 um | required | inner edge of the ring |
+| `-box` | four lengths x0 y0 x1 y1, each from -5000 to 5000 um, with x1 - x0 and y1 - y0 at least 0.3 um and an area of at least 0.14 um2, which keeps the hole in the metal1 ring legal (m1.7) | required | inner edge of the ring |
 | `-width` | 0.29 to 20 um | 0.41 | ring width |
 | `-pitch` | 0.34 to 20 um | 0.34 | contact pitch |
 
