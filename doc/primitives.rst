@@ -90,15 +90,18 @@ Guard rings
 ``guard_ring`` draws a closed p+ or n+ ring around an inner box, and an n+
 ring sits in its own n-well. You take the inner box for a ring around a
 built cell from ``cosyguard::around``, which takes the ring's type, oxide and
-width. Without a gap it takes the least gap that Magic's full DRC passes,
-which it works out from the n-well, taps, diffusion, li and metal1 near the
-cell's edge and from the ring's own n-well, and it refuses a smaller gap
-with a message that names the least gap and its rule. The n+ rings need
-the widest gaps, because their n-well must keep the n-well spacing to any
-well inside (nwell.2a, or nwell.8 where either well holds thick-oxide
-devices). The README's Guard ring section lists the least gap of every
-generator in each kind of ring, and ``tests/ring_gap.test`` holds each one
-clean in Magic's DRC and failing 0.005 um closer.
+width. Without a gap it takes the least gap from which Magic's full DRC and
+KLayout's deck pass, which it works out from the n-well, taps, diffusion,
+li, metal1 and hvi near the cell's edge and from the ring's own n-well and
+hvi, and it refuses a smaller gap with a message that names the least gap
+and its rule. The n+ rings need the widest gaps, because their n-well must
+keep the n-well spacing to any well inside (nwell.2a, or nwell.8 where
+either well holds thick-oxide devices). A thick ring around thick-oxide
+transistors keeps its hvi 0.7 um from theirs (hvi.2a), a rule that only
+KLayout's deck checks. The README's Guard ring section lists the least gap
+of every generator in each kind of ring, and ``tests/ring_gap.test`` holds
+each one clean and failing 0.005 um closer, in Magic's DRC or, for hvi.2a,
+in KLayout's deck.
 
 Sample cells
 ------------

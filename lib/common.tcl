@@ -313,7 +313,26 @@ proc cosyguard::edge_distances {cell} {
         feedback clear
         if {$extent ne ""} { dict set extents $class $extent }
     }
-    if {$style ne "drc"} { cif ostyle $style }
+
+    # Take the extent of each layer of the GDS style from a box wide enough
+    # to hold what the output grows beyond the cell's paint
+    cif ostyle gdsii
+    dict for {class entry} $gap_classes {
+        lassign $entry source layers
+        if {$source ne "gds"} { continue }
+        select top cell
+        box grow c 5um
+        feedback clear
+        cif see $layers
+        set extent {}
+        for {set i 1} {$i <= [feedback count]} {incr i} {
+            feedback find $i
+            set extent [merge_extent $extent [box values]]
+        }
+        feedback clear
+        if {$extent ne ""} { dict set extents $class $extent }
+    }
+    if {$style ne "gdsii"} { cif ostyle $style }
 
     # Stop when the DRC style sorted no n-well of the cell, because a
     # renamed layer would otherwise drop the n-well spacing
@@ -325,7 +344,8 @@ proc cosyguard::edge_distances {cell} {
     set distances [dict create]
     dict for {class extent} $extents {
         lassign [lmap value $extent {expr {$value * 5}}] e0 f0 e1 f1
-        dict set distances $class [expr {max(0, min($e0 - $x0, $f0 - $y0, $x1 - $e1, $y1 - $f1))}]
+        set nearest [expr {min($e0 - $x0, $f0 - $y0, $x1 - $e1, $y1 - $f1)}]
+        dict set distances $class [expr {$class eq "hvi" ? $nearest : max(0, $nearest)}]
     }
     select clear
     return [list $box $distances]
@@ -337,8 +357,10 @@ proc cosyguard::check_gap_classes {} {
     variable gap_classes
     variable gap_classes_checked
     if {[info exists gap_classes_checked]} { return }
-    if {"drc" ni [cif listall ostyle]} {
-        error "around: the kit has no CIF output style drc"
+    foreach style {drc gdsii} {
+        if {$style ni [cif listall ostyle]} {
+            error "around: the kit has no CIF output style $style"
+        }
     }
     dict for {class entry} $gap_classes {
         lassign $entry source layers

@@ -29,6 +29,14 @@ proc cosyguard::ring_well {type oxide width} {
     return [list $well [expr {max($well, 840 - $width - $well)}]]
 }
 
+# Reach in nm of a thick-oxide p+ ring's hvi inside its inner edge. The GDS
+# output grows the tap by 0.185 um and then widens a region narrower than
+# 0.84 um to that width on both sides, rounded up to the 5 nm grid.
+proc cosyguard::ring_hvi {width} {
+    set short [expr {max(0, 840 - $width - 370)}]
+    return [expr {185 + ($short + 9) / 10 * 5}]
+}
+
 # Check the parameters of a ring; the inner box is four numbers in um
 proc cosyguard::guard_ring_params {argv} {
     variable guard_ring_table
@@ -233,10 +241,15 @@ namespace eval cosyguard {
         li         {paint {locali rlocali viali} "local interconnect"}
         metal1     {paint {metal1 rmetal1 viali via1} "metal1"}
         widem1     {cif m1_huge "metal1 wider than 3 um"}
+        hvi        {gds HVI "hvi of the thick-oxide devices"}
     }
 
-    # Spacing in nm from a part of a ring (its n-well, tap, li or metal1)
-    # to each class, from the kit's Magic DRC deck
+    # Spacing in nm from a part of a ring (its n-well, tap, hvi, li or
+    # metal1) to each class, from the kit's Magic DRC deck. Magic's DRC never
+    # sees the hvi that the GDS output draws around thick-oxide devices, but
+    # KLayout's deck spaces it (hvi.2a). Two hvi regions closer than 0.7 um
+    # come out merged at some gaps and notched at others, so the ring's hvi
+    # is kept 0.7 um clear of the cell's, which makes every larger gap legal.
     variable gap_rules {
         n thin  well lvnwell    1270 nwell.2a
         n thin  well mvnwell    2000 nwell.8
@@ -257,6 +270,8 @@ namespace eval cosyguard {
         * *     li   li          170 li.3
         * *     m1   metal1      140 met1.2
         * *     m1   widem1      280 met1.3b
+        n thick well hvi         700 hvi.2a
+        p thick hvi  hvi         700 hvi.2a
     }
 }
 
@@ -283,7 +298,11 @@ proc cosyguard::gap_minimum {type oxide width distances} {
         if {![dict exists $gap_classes $class]} {
             error "gap_minimum: unknown class '$class'; known: [join [dict keys $gap_classes] {, }]"
         }
-        if {![string is integer -strict $distance] || $distance < 0} {
+        if {$class eq "hvi"} {
+            if {![string is integer -strict $distance]} {
+                error "gap_minimum: distance of hvi must be a whole number of nm, got '$distance'"
+            }
+        } elseif {![string is integer -strict $distance] || $distance < 0} {
             error "gap_minimum: distance of $class must be a whole number of nm from 0, got '$distance'"
         }
     }
@@ -299,15 +318,22 @@ proc cosyguard::gap_minimum {type oxide width distances} {
             set spacing 280
             set rule met1.3b
         }
-        set reach [expr {$part eq "well" ? $inside : 0}]
+        set reach [dict get [dict create well $inside hvi [ring_hvi $width] tap 0 li 0 m1 0] $part]
         set distance [dict get $distances $class]
         set need [expr {$spacing + $reach - $distance}]
         if {$need <= $least} { continue }
         set least $need
         set what [lindex [dict get $gap_classes $class] 2]
-        set from [dict get {well "the ring's n-well" tap "the ring's tap" li "the ring's li" m1 "the ring's metal1"} $part]
-        if {$part eq "well"} { append from ", which reaches [um_text $reach] um inside the ring," }
-        set where [expr {$distance == 0 ? "at the cell's edge" : "[um_text $distance] um inside the cell's edge"}]
+        set from [dict get {well "the ring's n-well" tap "the ring's tap" hvi "the ring's hvi" li "the ring's li"
+            m1 "the ring's metal1"} $part]
+        if {$part in {well hvi}} { append from ", which reaches [um_text $reach] um inside the ring," }
+        if {$distance == 0} {
+            set where "at the cell's edge"
+        } elseif {$distance < 0} {
+            set where "[um_text [expr {-$distance}]] um outside the cell's edge"
+        } else {
+            set where "[um_text $distance] um inside the cell's edge"
+        }
         set reason "$rule, [um_text $spacing] um from $from to the $what $where"
     }
     return [list $least $reason]

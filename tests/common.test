@@ -209,7 +209,30 @@ test gap-minimum-bad-distance {a garbled, negative or unknown distance stops} -b
         catch {cosyguard::gap_minimum n thin 410 $distances} message
         set message
     }
-} -result {{gap_minimum: distances must be a dict of class and nm, got 'lvnwell'} {gap_minimum: distance of lvnwell must be a whole number of nm from 0, got '-5'} {gap_minimum: distance of lvnwell must be a whole number of nm from 0, got '0.68'} {gap_minimum: unknown class 'pwell'; known: nwell, lvnwell, mvnwell, ptap, mvptap, ndiff, mvndiff, mvnactive, mvwelldiff, diff, li, metal1, widem1}}
+} -result {{gap_minimum: distances must be a dict of class and nm, got 'lvnwell'} {gap_minimum: distance of lvnwell must be a whole number of nm from 0, got '-5'} {gap_minimum: distance of lvnwell must be a whole number of nm from 0, got '0.68'} {gap_minimum: unknown class 'pwell'; known: nwell, lvnwell, mvnwell, ptap, mvptap, ndiff, mvndiff, mvnactive, mvwelldiff, diff, li, metal1, widem1, hvi}}
+
+test gap-minimum-hvi {a thick ring keeps its hvi 0.7 um from the cell's, which may stand outside the cell} -body {
+    list [least n thick 410 {hvi -215}] [least p thick 410 {hvi -215}] [least p thick 410 {hvi 0}] \
+        [least p thin 410 {hvi -215}] [least n thin 410 {hvi -215}] [least p thick 410 {hvi 2085}]
+} -result {{1245 hvi.2a} {1130 hvi.2a} {915 hvi.2a} {0 {the cell's bounding box}} {0 {the cell's bounding box}} {0 {the cell's bounding box}}}
+
+test gap-minimum-hvi-ring-width {a thick p+ ring narrower than 0.47 um reaches further in with its hvi} -body {
+    lmap width {290 410 465 470 600} { lindex [least p thick $width {hvi 0}] 0 }
+} -result {975 915 890 885 885}
+
+test gap-minimum-hvi-greatest {the hvi spacing wins over a tap rule in either order} -body {
+    list [least p thick 410 {diff 0 hvi -215}] [least p thick 410 {hvi -215 diff 0}] \
+        [least n thick 410 {ptap 0 hvi 0}] [least n thick 410 {hvi 0 ptap 0}]
+} -result {{1130 hvi.2a} {1130 hvi.2a} {1030 hvi.2a} {1030 hvi.2a}}
+
+test gap-minimum-hvi-reason {the reason says how far the cell's hvi stands out} -body {
+    lindex [cosyguard::gap_minimum p thick 410 {hvi -215}] 1
+} -result {hvi.2a, 0.7 um from the ring's hvi, which reaches 0.215 um inside the ring, to the hvi of the thick-oxide devices 0.215 um outside the cell's edge}
+
+test gap-minimum-hvi-garbled {an hvi distance that is not a whole number stops} -body {
+    catch {cosyguard::gap_minimum p thick 410 {hvi -0.2}} message
+    set message
+} -result {gap_minimum: distance of hvi must be a whole number of nm, got '-0.2'}
 
 # Redraw a cell smaller under the same name and ring it
 proc redraw {} {

@@ -12,16 +12,38 @@ source [file join $cases ring_gap_sets.tcl]
 puts "  drawing [expr {[llength $ring_gap_cases] / 2}] ring gap cases in Magic"
 set started [clock milliseconds]
 set magic_rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+set folder [makeDirectory ring_gap_gds]
+set env(RING_GAP_OUT) $folder
 catch {exec magic -dnull -noconsole -rcfile $magic_rc [file join $cases ring_gap_draw.tcl] < /dev/null 2>@1} output
+unset env(RING_GAP_OUT)
 puts [format "  Magic ran for %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 set found [dict create]
 set fired [dict create]
 foreach line [split $output \n] {
-    if {[regexp {^CASE (\w+): (least|given|message|at drc|under drc|under message|error:) (.*)$} $line -> name key value]} {
+    if {[regexp {^CASE (\w+): (least|given|message|at drc|under drc|under message|at gds|under gds|error:) (.*)$} $line -> name key value]} {
         dict set found $name $key $value
     } elseif {[regexp {^RULE (\w+)_(at|under): (.*)$} $line -> name where rule]} {
         dict lappend fired $name,$where $rule
     }
+}
+
+# Run KLayout's deck of the kit on the front-end layers of a GDS and give
+# the rules it fired, one entry for each marker
+set deck [file join $pdk sky130A libs.tech klayout drc sky130A_mr.drc]
+proc klayout_rules {gds} {
+    global deck
+    set report [file rootname $gds].xml
+    file delete -force $report
+    if {[catch {exec klayout -b -r $deck -rd input=$gds -rd report=$report -rd feol=true -rd beol=false 2>@1} message]} {
+        error "klayout stopped on $gds: $message"
+    }
+    if {[catch {open $report} handle]} { error "klayout wrote no report for $gds" }
+    set text [read $handle]
+    close $handle
+    if {![string match "*<items>*" $text] && ![string match "*<items/>*" $text]} {
+        error "klayout report of $gds has no items section"
+    }
+    return [regexp -all -inline {<category>'([^']+)'</category>} $text]
 }
 
 # Report one case, or what stopped it
@@ -75,11 +97,23 @@ foreach {name entry} $ring_gap_cases {
     }
 
     set rule [dict get $entry rule]
-    test ring-gap-$name-under "$name at $under um breaks $rule" -body {
-        set count [case_value $name under\ drc]
-        set rules [expr {[dict exists $fired $name,under] ? [dict get $fired $name,under] : {}}]
-        list [expr {$count > 0}] [llength [lsearch -all -glob $rules "*($rule\[ )\]*"]]
-    } -result {1 1}
+    if {$rule eq "hvi.2a"} {
+        test ring-gap-$name-klayout-clean "$name at $least um passes KLayout's deck" -body {
+            puts "  running KLayout's deck on $name at $least and $under um"
+            lmap {whole rule} [klayout_rules [case_value $name at\ gds]] { set rule }
+        } -result {}
+
+        test ring-gap-$name-under "$name at $under um breaks $rule in KLayout's deck" -body {
+            set rules [lmap {whole rule} [klayout_rules [case_value $name under\ gds]] { set rule }]
+            list [expr {[llength $rules] > 0}] [lsort -unique $rules]
+        } -result [list 1 $rule]
+    } else {
+        test ring-gap-$name-under "$name at $under um breaks $rule" -body {
+            set count [case_value $name under\ drc]
+            set rules [expr {[dict exists $fired $name,under] ? [dict get $fired $name,under] : {}}]
+            list [expr {$count > 0}] [llength [lsearch -all -glob $rules "*($rule\[ )\]*"]]
+        } -result {1 1}
+    }
 
     test ring-gap-$name-refused "around refuses $under um for $name, naming $least um and $rule" -body {
         case_value $name under\ message

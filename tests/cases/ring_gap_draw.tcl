@@ -48,10 +48,19 @@ proc one_case {name entry} {
     catch {cosyguard::around $core $under {*}$ring} message
     puts "CASE $name: under message $message"
 
-    # Check the ring at the least gap and 0.005 um closer by hand
+    # Check the ring at the least gap and 0.005 um closer by hand, and
+    # write the GDS of both where KLayout's deck must judge them
     puts "CASE $name: at drc [ring_drc ${name}_at $core $ring [grown $cell_box $least]]"
     if {$least > 0} {
         puts "CASE $name: under drc [ring_drc ${name}_under $core $ring [grown $cell_box $under]]"
+    }
+    if {[dict exists $entry rule] && [dict get $entry rule] eq "hvi.2a"} {
+        foreach where {at under} {
+            set path [file join $::env(RING_GAP_OUT) ${name}_$where.gds]
+            load ${name}_$where
+            gds write $path
+            puts "CASE $name: $where gds $path"
+        }
     }
 }
 
