@@ -20,7 +20,7 @@ puts [format "  Magic ran for %.1f s" [expr {([clock milliseconds] - $started) /
 set found [dict create]
 set fired [dict create]
 foreach line [split $output \n] {
-    if {[regexp {^CASE (\w+): (least|given|message|at drc|under drc|under message|at gds|under gds|error:) (.*)$} $line -> name key value]} {
+    if {[regexp {^CASE (\w+): (least|given|message|at drc|under drc|under message|at gds|under gds|0.43 gds|0.91 gds|error:) (.*)$} $line -> name key value]} {
         dict set found $name $key $value
     } elseif {[regexp {^RULE (\w+)_(at|under): (.*)$} $line -> name where rule]} {
         dict lappend fired $name,$where $rule
@@ -119,5 +119,13 @@ foreach {name entry} $ring_gap_cases {
         case_value $name under\ message
     } -match glob -result "around: gap must be at least [string trimright [string trimright $least 0] .] um for a *, set by $rule, *, got '$under'"
 }
+
+# Show why a thick ring keeps its hvi 0.7 um clear rather than taking the
+# least gap that passes, because a larger one may still fail
+test ring-gap-hvi-window {a pfet array in a thick p+ ring passes KLayout's deck at 0.43 um and fails it at 0.91 um} -body {
+    lmap gap {0.43 0.91} {
+        lsort -unique [lmap {whole rule} [klayout_rules [case_value window "$gap gds"]] { set rule }]
+    }
+} -result {{} hvi.2a}
 
 cleanupTests

@@ -74,5 +74,20 @@ foreach {name entry} $ring_gap_cases {
         puts "CASE $name: error: [string map {\n { }} $message]"
     }
 }
+# Draw a pfet array in a thick p+ ring at two gaps under its least one, the
+# first of which KLayout's deck passes and the second of which it fails
+cosyguard::mos_array -name window_core -type p -fingers 2 -width 2 -length 0.5
+load window_core
+select top cell
+set window_box [lmap value [box values] {format %.3f [expr {$value * 0.005}]}]
+foreach gap {0.43 0.91} {
+    set name window_[string map {. p} $gap]
+    ring_drc $name window_core {-type p -oxide thick} [grown $window_box $gap]
+    set path [file join $::env(RING_GAP_OUT) $name.gds]
+    load $name
+    gds write $path
+    puts "CASE window: $gap gds $path"
+}
+
 puts "CASES DONE"
 quit -noprompt
