@@ -759,9 +759,19 @@ test trigger-kick-edges {kick levels within 2% and times above vt within 35% of 
             $name [dict get $trigger_rows kick_edge_$name] $level $name [dict get $trigger_rows kick_on_$name] [expr {$above * 1e9}]]
         lappend results [trigger::agrees [dict get $trigger_rows kick_edge_$name] $level 1.02] \
             [trigger::agrees [dict get $trigger_rows kick_on_$name] [expr {$above * 1e9}] 1.35]
+        dict set ::kick_hand $name [expr {$tau * log($level / $vt)}]
     }
     return $results
 } -result {1 1 1 1}
+
+# The two times above vt differ by a few percent, far less than the 35%
+# that the script may stray, so hold their order to catch a swapped edge.
+# The script counts the time from the end of the edge, so the closed form's
+# time is taken from there too.
+test trigger-kick-order {after the edge the kick stays above vt longer on the fast edge than on the slow one, as in the closed form} -body {
+    list [expr {[dict get $trigger_rows kick_on_fast] > [dict get $trigger_rows kick_on_slow]}] \
+        [expr {[dict get $::kick_hand fast] > [dict get $::kick_hand slow]}]
+} -result {1 1}
 
 # Read every terminal of the fets of one type on one net of the extracted
 # netlist: width, length and the terminal's area and perimeter
