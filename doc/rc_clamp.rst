@@ -91,8 +91,10 @@ the runs below the hold is 1.36 to 2.04 times the RC that
 ``calc/trigger.tcl`` gives for each corner's passives. The plan asked for an
 upper threshold of at least 77% of the supply, a hold of at least 1.47 RC,
 and ff_hot falls short of that at 1.36 RC. The hold that matters is held by
-the row ``rc_clamp_hold_1kv`` against the 0.93 us after which the network
-can no longer lift the rail, and it is met at every corner.
+the row ``rc_clamp_hold_1kv`` against 0.93 us, and it is met at every
+corner. That limit is later than the 0.80 us (``release_time`` of
+``tclsh calc/trigger.tcl``) after which the network's charge can no longer
+lift the rail past 6.5 V less the second stage's drop.
 
 On a slow supply ramp TRIG follows VPK, K stays near VSS, and XMN1B with
 XMNS keeps N1 low, so the clamp stays off. XMPL keeps N2 at VDD when VPK
