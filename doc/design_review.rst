@@ -18,7 +18,7 @@ names a test or run in the tree.
 | Finding                    | Severity | Failing case                                | Fix                                         | Covered by                                                     |
 +============================+==========+=============================================+=============================================+================================================================+
 | DR1. A 2 ns edge outruns   | high     | At the 2 ns rise the rail passes 6.5 V      | Every HBM bench zaps at both rises, and the | rc_clamp_hbm (rc_clamp_peak_1kv) and the hbm_* path benches at |
-| the clamp's turn-on        |          | before a tapered chain turns the clamp on.  | chain is skewed to start unpowered.         | both rises. Turn-on budget test, not built: issue 19.          |
+| the clamp's turn-on        |          | before a tapered chain turns the clamp on.  | chain is skewed to start unpowered.         | both rises, trigger-gate-delay, trigger-network-\* (turn-on).  |
 +----------------------------+----------+---------------------------------------------+---------------------------------------------+----------------------------------------------------------------+
 | DR2. Power-up counts the   | high     | On a 10 us ramp at ff_cold the chain's      | The row takes all current into the VDD pin  | ``tests/trigger.test`` trigger-bench-powerup-tt, powerup on    |
 | chain's own switching      |          | switching draws over the 10 uA row.         | with no core load, and the chain is skewed. | rc_clamp. Not built: the pad (issue 20), crossings (no issue). |
