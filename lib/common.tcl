@@ -295,43 +295,15 @@ proc cosyguard::edge_distances {cell} {
         select clear
     }
 
-    # Take the bounding box of each layer of the DRC style, switching the
-    # style only once, because each switch takes Magic a noticeable time
+    # Take the bounding box of each layer of the DRC style, then of the GDS
+    # style, switching each style only once, because each switch takes Magic
+    # a noticeable time. The GDS layers are seen from a box wide enough to
+    # hold what the output grows beyond the cell's paint.
     set style [cif list ostyle]
-    if {$style ne "drc"} { cif ostyle drc }
-    dict for {class entry} $gap_classes {
-        lassign $entry source layers
-        if {$source ne "cif"} { continue }
-        select top cell
-        feedback clear
-        cif see $layers
-        set extent {}
-        for {set i 1} {$i <= [feedback count]} {incr i} {
-            feedback find $i
-            set extent [merge_extent $extent [box values]]
-        }
-        feedback clear
-        if {$extent ne ""} { dict set extents $class $extent }
-    }
-
-    # Take the extent of each layer of the GDS style from a box wide enough
-    # to hold what the output grows beyond the cell's paint
+    cif ostyle drc
+    set extents [dict merge $extents [cif_extents cif 0]]
     cif ostyle gdsii
-    dict for {class entry} $gap_classes {
-        lassign $entry source layers
-        if {$source ne "gds"} { continue }
-        select top cell
-        box grow c 5um
-        feedback clear
-        cif see $layers
-        set extent {}
-        for {set i 1} {$i <= [feedback count]} {incr i} {
-            feedback find $i
-            set extent [merge_extent $extent [box values]]
-        }
-        feedback clear
-        if {$extent ne ""} { dict set extents $class $extent }
-    }
+    set extents [dict merge $extents [cif_extents gds 5]]
     if {$style ne "gdsii"} { cif ostyle $style }
 
     # Stop when the DRC style sorted no n-well of the cell, because a
@@ -349,6 +321,30 @@ proc cosyguard::edge_distances {cell} {
     }
     select clear
     return [list $box $distances]
+}
+
+# Bounding box of each class of gap_classes from one source, as the
+# current CIF output style draws it, seen from the top cell's box grown by
+# a margin in um
+proc cosyguard::cif_extents {source margin} {
+    variable gap_classes
+    set extents [dict create]
+    dict for {class entry} $gap_classes {
+        lassign $entry kind layers
+        if {$kind ne $source} { continue }
+        select top cell
+        if {$margin > 0} { box grow c ${margin}um }
+        feedback clear
+        cif see $layers
+        set extent {}
+        for {set i 1} {$i <= [feedback count]} {incr i} {
+            feedback find $i
+            set extent [merge_extent $extent [box values]]
+        }
+        feedback clear
+        if {$extent ne ""} { dict set extents $class $extent }
+    }
+    return $extents
 }
 
 # Stop unless the kit knows every paint type of gap_classes and has the
