@@ -128,7 +128,7 @@ test pad-fifth-card {the kit's card of a 14 um2 diode stays under a fifth of RSE
     return $failures
 } -result {}
 
-# The extraction's DUP2 path sits over the limit; see the inputs of calc/pad.tcl
+# The default inputs are the extracted second-stage resistances of calc/pad.tcl
 test pad-fifth-ss-hot {the default inputs pass every check of calc/pad.tcl} -body {
     lassign [pad::calculate [pad::inputs] $design $kit] rows divider failures
     foreach failure $failures { puts "  $failure" }
