@@ -3,6 +3,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require cosyguard
 source [file join $here generator_sets.tcl]
+source [file join $here drc_count.tcl]
 fconfigure stdout -buffering line
 
 # Take the sets to draw and the output folder from the environment
@@ -84,14 +85,7 @@ foreach name $names {
     puts "SET $name: extracted"
 
     # Check the whole cell and list each rule that fired
-    select top cell
-    drc check
-    drc catchup
-    set count 0
-    set why [drc listall why]
-    foreach {rule boxes} $why { incr count [llength $boxes] }
-    foreach {rule boxes} $why { puts "RULE $name: $rule ([llength $boxes])" }
-    puts "SET $name: drc $count"
+    puts "SET $name: drc [drc_count $name]"
 }
 puts "SETS DONE"
 quit -noprompt

@@ -1,6 +1,7 @@
 # Generators at the limits of their parameters, for Magic
 lappend auto_path [file join [file dirname [info script]] .. .. lib]
 package require cosyguard
+source [file join [file dirname [info script]] drc_count.tcl]
 drc style drc(full)
 
 set cases {
@@ -37,14 +38,7 @@ set past {
 # Count the DRC errors of a drawn cell
 proc count_errors {name} {
     load $name
-    select top cell
-    drc check
-    drc catchup
-    set count 0
-    set why [drc listall why]
-    foreach {rule boxes} $why { incr count [llength $boxes] }
-    puts "CASE $name: $count errors"
-    foreach {rule boxes} $why { puts "RULE $name: $rule ([llength $boxes])" }
+    puts "CASE $name: [drc_count $name] errors"
 }
 
 # Draw each case and count its DRC errors

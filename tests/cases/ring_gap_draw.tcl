@@ -3,6 +3,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require cosyguard
 source [file join $here ring_gap_sets.tcl]
+source [file join $here drc_count.tcl]
 fconfigure stdout -buffering line
 drc style drc(full)
 
@@ -20,14 +21,7 @@ proc ring_drc {name core ring box} {
     cosyguard::guard_ring -name $name {*}$ring -box $box
     cosyguard::place $core
     load $name
-    select top cell
-    drc check
-    drc catchup
-    set count 0
-    set why [drc listall why]
-    foreach {rule boxes} $why { incr count [llength $boxes] }
-    foreach {rule boxes} $why { puts "RULE $name: $rule ([llength $boxes])" }
-    return $count
+    return [drc_count $name]
 }
 
 # Ask around for a cell's least gap, and for one just under it
