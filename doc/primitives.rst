@@ -100,8 +100,8 @@ either well holds thick-oxide devices). A thick ring around thick-oxide
 transistors keeps its hvi 0.7 um from theirs (hvi.2a), a rule that only
 KLayout's deck checks. The README's Guard ring section lists the least gap
 of every generator in each kind of ring, and ``tests/ring_gap.test`` holds
-each one clean and failing 0.005 um closer, in Magic's DRC or, for hvi.2a,
-in KLayout's deck.
+each one clean and, where it is above 0, failing 0.005 um closer, in Magic's
+DRC or, for hvi.2a, in KLayout's deck.
 
 Sample cells
 ------------

@@ -160,7 +160,7 @@ The least gap follows from what the cell holds near its edge: how far in its n-w
 | `mos_array -type n` | 1.075 (hvi.5) | 1.245 (hvi.2a) | 0.27 (diff/tap.3) | 1.13 (hvi.2a) |
 | `mos_array -type p` | 2.25 (nwell.8) | 2.33 (nwell.8) | 0.43 (diff/tap.20) | 0.915 (hvi.2a) |
 
-A `diode_pd2nw_array` with a wider `-ring_width` has its n-well further in and takes less. A `clamp_nfet` with narrower buses takes more, for example 0.275 um in a thin n+ ring with 0.5 um buses (hvi.5). A ring wider than 3 um keeps its metal1 0.28 um from the cell's (met1.3b). The GDS output draws hvi around the thick-oxide devices, which Magic's DRC does not check and KLayout's deck spaces by 0.7 um (hvi.2a). A thick ring keeps its hvi 0.7 um from the cell's, because closer gaps come out clean at some values and not at others (a pfet array in a thick p+ ring passes KLayout's deck at 0.43 um and fails it at 0.91 um, which the test ring-gap-hvi-window holds), so every gap from the least one up is legal. `tests/ring_gap.test` draws each of these rings at its least gap and 0.005 um closer, and holds Magic's full DRC clean at the first and failing on the named rule at the second, and for hvi.2a KLayout's deck on the GDS in its place. The scripts `layout/guard_ring_small.tcl`, `layout/guard_ring_pad.tcl` and `layout/guard_ring_thick_p.tcl` place their rings at gaps above the least.
+A `diode_pd2nw_array` with a wider `-ring_width` has its n-well further in and takes less. A `clamp_nfet` with narrower buses takes more, for example 0.275 um in a thin n+ ring with 0.5 um buses (hvi.5). A ring wider than 3 um keeps its metal1 0.28 um from the cell's (met1.3b). The GDS output draws hvi around the thick-oxide devices, which Magic's DRC does not check and KLayout's deck spaces by 0.7 um (hvi.2a). A thick ring keeps its hvi 0.7 um from the cell's, because closer gaps come out clean at some values and not at others (a pfet array in a thick p+ ring passes KLayout's deck at 0.43 um and fails it at 0.91 um, which the test ring-gap-hvi-window holds), so no larger gap brings the two hvi regions closer than 0.7 um. `tests/ring_gap.test` draws each of these rings at its least gap and, where that gap is above 0, 0.005 um closer. It holds Magic's full DRC clean at the first and failing on the named rule at the second, and for hvi.2a it holds KLayout's deck on the GDS in the same way. The scripts `layout/guard_ring_small.tcl`, `layout/guard_ring_pad.tcl` and `layout/guard_ring_thick_p.tcl` place their rings at gaps above the least.
 
 ## Sample cells
 
