@@ -90,8 +90,8 @@ Guard rings
 ``guard_ring`` draws a closed p+ or n+ ring around an inner box, and an n+
 ring sits in its own n-well. You take the inner box for a ring around a
 built cell from ``cosyguard::around``, which takes the ring's type, oxide and
-width. Without a gap it takes the least gap from which Magic's full DRC and
-KLayout's deck pass, which it works out from the n-well, taps, diffusion,
+width. Without a gap it takes the least gap that the kit's spacing rules
+allow, which it works out from the n-well, taps, diffusion,
 li, metal1 and hvi near the cell's edge and from the ring's own n-well and
 hvi, and it refuses a smaller gap with a message that names the least gap
 and its rule. The n+ rings need the widest gaps, because their n-well must

@@ -249,7 +249,7 @@ namespace eval cosyguard {
     # sees the hvi that the GDS output draws around thick-oxide devices, but
     # KLayout's deck spaces it (hvi.2a). Two hvi regions closer than 0.7 um
     # come out merged at some gaps and notched at others, so the ring's hvi
-    # is kept 0.7 um clear of the cell's, which makes every larger gap legal.
+    # is kept 0.7 um clear of the cell's, so no larger gap brings them closer.
     variable gap_rules {
         n thin  well lvnwell    1270 nwell.2a
         n thin  well mvnwell    2000 nwell.8

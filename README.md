@@ -144,13 +144,13 @@ cosyguard::guard_ring -name my_ring {*}$ring -box [cosyguard::around my_diode {*
 cosyguard::place my_diode
 ```
 
-`cosyguard::around <cell> ?<gap>? <ring parameters>` returns the cell's bounding box grown by the gap in um. It takes the parameters of `guard_ring` other than `-box`, with the same defaults, so `-type` is required. The gap is a length from 0 to 5000 um on the 0.005 um grid. Without a gap, `around` takes the least gap from which Magic's full DRC and KLayout's deck pass for that cell and ring, and a gap under it stops with a message that names the least gap and the rule that sets it:
+`cosyguard::around <cell> ?<gap>? <ring parameters>` returns the cell's bounding box grown by the gap in um. It takes the parameters of `guard_ring` other than `-box`, with the same defaults, so `-type` is required. The gap is a length from 0 to 5000 um on the 0.005 um grid. Without a gap, `around` takes the least gap that the spacing rules below allow for that cell and ring, and a gap under it stops with a message that names the least gap and the rule that sets it:
 
 ```
 around: gap must be at least 0.84 um for a thin-oxide n+ ring 0.41 um wide around my_diode, set by nwell.2a, 1.27 um from the ring's n-well, which reaches 0.25 um inside the ring, to the thin-oxide n-well 0.68 um inside the cell's edge, got '0.5'
 ```
 
-The least gap follows from what the cell holds near its edge: how far in its n-well lies and whether that well holds thick-oxide devices, and its taps, diffusion, li and metal1. For an n+ ring it also counts the ring's own n-well, which reaches 0.18 um inward past the ring's tap on thin oxide and 0.33 um on thick oxide, and further on a thin ring narrower than 0.48 um, where the well keeps its minimum width of 0.84 um. The gap runs from the bounding box, so a cell whose metal2 buses stand out beyond its ring, like `clamp_nfet`, can take a gap of 0. Note that the least gap for an n+ ring keeps the two n-wells apart, so the ring never merges into the well of the cell inside. The least gaps in um for the generators at their default ring and bus widths, inside a ring of the default width, and the rules of the kit's Magic DRC deck that set them, are:
+The least gap follows from what the cell holds near its edge: how far in its n-well lies and whether that well holds thick-oxide devices, and its taps, diffusion, li, metal1 and hvi. For an n+ ring it also counts the ring's own n-well, which reaches 0.18 um inward past the ring's tap on thin oxide and 0.33 um on thick oxide, and further on a thin ring narrower than 0.48 um, where the well keeps its minimum width of 0.84 um. The gap runs from the bounding box, so a cell whose metal2 buses stand out beyond its ring, like `clamp_nfet`, can take a gap of 0. Note that the least gap for an n+ ring keeps the two n-wells apart, so the ring never merges into the well of the cell inside. The least gaps in um for the generators at their default ring and bus widths, inside a ring of the default width, and the rules that set them (hvi.2a from KLayout's deck, the others from the kit's Magic DRC deck), are:
 
 | Cell inside | thin n+ ring | thick n+ ring | thin p+ ring | thick p+ ring |
 |---|---|---|---|---|
