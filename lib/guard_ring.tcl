@@ -245,11 +245,11 @@ namespace eval cosyguard {
     }
 
     # Spacing in nm from a part of a ring (its n-well, tap, hvi, li or
-    # metal1) to each class, from the kit's Magic DRC deck. Magic's DRC never
-    # sees the hvi that the GDS output draws around thick-oxide devices, but
-    # KLayout's deck spaces it (hvi.2a). Two hvi regions closer than 0.7 um
+    # metal1) to each class, from the kit's Magic DRC deck, and hvi.2a from
+    # its KLayout deck. Magic's DRC never sees the hvi that the GDS output
+    # draws around thick-oxide devices. Two hvi regions closer than 0.7 um
     # come out merged at some gaps and notched at others, so the ring's hvi
-    # is kept 0.7 um clear of the cell's, so no larger gap brings them closer.
+    # is kept 0.7 um clear of the cell's, and no larger gap brings them closer.
     variable gap_rules {
         n thin  well lvnwell    1270 nwell.2a
         n thin  well mvnwell    2000 nwell.8
