@@ -96,11 +96,14 @@ corner. That limit is later than the 0.80 us (``release_time`` of
 ``tclsh calc/trigger.tcl``) after which the network's charge can no longer
 lift the rail past 6.5 V less the second stage's drop.
 
-On a slow supply ramp TRIG follows VPK, K stays near VSS, and XMN1B with
-XMNS keeps N1 low, so the clamp stays off. XMPL keeps N2 at VDD when VPK
-sits a diode drop below it, which keeps XMP3 off at DC. After a hot plug
-onto a powered supply the clamp turns on and releases after the same hold,
-so it is never left on across a powered rail.
+On a slow supply ramp the clamp does not fire, because TRIG follows VPK, K
+stays near VSS, and XMN1B with XMNS keeps N1 low. While the supply is still
+too low for the inverters to switch, XMPL cannot hold N2 at VDD, GATE
+follows the rail and the clamp conducts microamperes, most at 85 C with fast
+transistors, so a harvester that charges the rail with less current stalls
+there. After a hot plug onto a 3.3 V supply the clamp turns on and releases
+after the same hold. On a lower supply, a hot plug with fast nfets and slow
+pfets can leave it on.
 
 Layout
 ------
@@ -169,7 +172,7 @@ rail and GATE waveforms.
      - 0.654 to 0.679
      - 0.654 to 0.681
      - 0.654 to 0.678
-   * - Power-up peak current (uA)
+   * - Power-up peak current, linear 0 to 3.3 V ramp in 10 us (uA)
      - 10
      - 4.26
      - 4.35
@@ -183,6 +186,9 @@ rail and GATE waveforms.
      - 9.15
      - 0.68
      - 27.3
+
+An exponential supply rise with a 10 % to 90 % time of 10 us exceeds the
+10 uA row at ff_hot.
 
 At 2 kV, a stretch level, the rail peaks at 5.79 V at ss_hot against 5.5 V,
 and at ss_hot the clamp releases twice, first at 0.92 us against the 1.0 us

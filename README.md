@@ -31,7 +31,7 @@ make test
 
 `make test` builds first, then runs the tcltest suite with `tclsh tests/all.tcl` and `signoff run` on every configuration in `signoff/`. The suite prints each test file as it runs it and ends with a line of the form `N passed, N failed`. The configuration `signoff/primitives.toml` checks the fourteen sample cells with DRC in Magic and KLayout, LVS with device sizes against the schematics in `schematics/`, and extraction. It also runs two benches on the pad-size cells, `benches/diode_cap.sp` for the capacitance of the diode pair and `benches/clamp_leak.sp` for the off-current of the clamp, against its own rows. Its report is written to `build/signoff/primitives/report.json`. A whole sign-off run takes minutes.
 
-The configuration `signoff/esd_pad.toml` includes the pad's specification table and checks the rail clamp `rc_clamp` with DRC, LVS and extraction, and with three benches on its extracted netlist at the five corners. `benches/rc_clamp_hbm.sp` zaps the rail through the shared network `benches/hbm_network.sp` at 1 kV and 2 kV and both rises, and `benches/release.tcl` reads the hold and the releases from the waveforms. `benches/powerup.sp` ramps the supply in 10 us, and `benches/hotplug.sp` steps it in 100 ns. It also checks the pad `esd_pad` with DRC, LVS and an extraction with wire resistance, and runs `benches/leakage.sp`, `benches/pad_cap.sp` and the eight HBM path benches `benches/hbm_ps_1kv.sp` to `benches/hbm_nd_2kv.sp`, with the post step `benches/zap_peak.tcl`, on it. Run one of them with `signoff sim signoff/esd_pad.toml hbm_ps_1kv`. `tclsh calc/pad.tcl` solves the divider of CORE between PAD and the rail at the zap peak. `tclsh benches/kit_diodes.tcl RUN_FOLDER` repeats a finished zap with the kit's ngspice diode cards, which carry the diodes' series resistance. Rows that are not met or not run in CI stay open in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. `doc/esd_pad.rst` is the pad's datasheet. The bench `benches/hbm_source.sp` drives the network into a short, and because signoff does not run a bench that instantiates no cell, `tests/hbm_source.test` runs it in ngspice and holds its figures to the rows. `doc/rc_clamp.rst` is the clamp's datasheet.
+The configuration `signoff/esd_pad.toml` includes the pad's specification table and checks the rail clamp `rc_clamp` with DRC, LVS and extraction, and with three benches on its extracted netlist at the five corners. `benches/rc_clamp_hbm.sp` zaps the rail through the shared network `benches/hbm_network.sp` at 1 kV and 2 kV and both rises, and `benches/release.tcl` reads the hold and the releases from the waveforms. `benches/powerup.sp` ramps the supply linearly from 0 to 3.3 V in 10 us, and `benches/hotplug.sp` steps it in 100 ns. It also checks the pad `esd_pad` with DRC, LVS and an extraction with wire resistance, and runs `benches/leakage.sp`, `benches/pad_cap.sp` and the eight HBM path benches `benches/hbm_ps_1kv.sp` to `benches/hbm_nd_2kv.sp`, with the post step `benches/zap_peak.tcl`, on it. Run one of them with `signoff sim signoff/esd_pad.toml hbm_ps_1kv`. `tclsh calc/pad.tcl` solves the divider of CORE between PAD and the rail at the zap peak. `tclsh benches/kit_diodes.tcl RUN_FOLDER` repeats a finished zap with the kit's ngspice diode cards, which carry the diodes' series resistance. Rows that are not met or not run in CI stay open in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. `doc/esd_pad.rst` is the pad's datasheet. The bench `benches/hbm_source.sp` drives the network into a short, and because signoff does not run a bench that instantiates no cell, `tests/hbm_source.test` runs it in ngspice and holds its figures to the rows. `doc/rc_clamp.rst` is the clamp's datasheet.
 
 The command bench `rings` runs the ring check `checks/rings.py` on the built pad and rail clamp. For every diode and transistor it finds the nearest tap region of the device's own type (n+ in the same n-well for p+ devices, p+ outside every n-well for n+ devices) and counts the device as unenclosed unless it lies in a hole of that region, so an outer latch-up ring never stands in for an opened inner ring. It also holds the number of gates and diode fingers it judged against the extracted netlist. The command bench `zap_metal` (`benches/zap_metal.tcl`) zaps PS and ND at 1 kV and 2 kV on each corner's extracted pad with every clamp finger and every finger of DUP and DDN behind its own 0 V source, writes the zap current and each array's largest finger current, and runs the zap-metal check `checks/zap_metal.py` on the built pad. The check rates every strap over a finger's stripe at the fingers it serves and every other piece of PAD, VDD and VSS metal at the current that must pass it, and prints the narrowest metal width per ampere at each level. The bench `tlp` (`benches/tlp.sp` with `benches/tlp.tcl`) pulses the PS path from a 50 Ohm line and prints the on-resistance of its quasi-static I-V, `tclsh benches/tlp_plot.tcl RUN_FOLDER doc/tlp.svg` draws that I-V against the ESD design window with gnuplot, and the benches `iec` and `cdm` (`benches/iec.sp`, `benches/cdm.sp`, post step `benches/surge.tcl`) zap the pad through the IEC-like and CDM networks of `benches/esd_network.sp`. The scripts `zap_peak.tcl`, `release.tcl`, `tlp.tcl`, `surge.tcl` and `fingers.tcl` read ngspice's wrdata files through one reader, `benches/wrdata.tcl`, which stops on a missing, empty or garbled file, on fewer than two points and on time that runs backwards. The contact allocation study lies outside CI: `make -f layout/study/Makefile` builds its cells and `doc/contacts.rst` gives its commands and figures. The `[[fault]]` entries of `signoff/esd_pad.toml` plant the patches in `tests/faults/` in a copy of the project, and signoff's faults check requires each to fail the check it names. `signoff/slow/esd_pad.toml` adds the one fault whose zaps are too slow for CI, and `signoff run signoff/slow/esd_pad.toml` runs it outside CI.
 
